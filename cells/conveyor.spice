@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------------
+* conveyor.spice
+* Resistance-tunable conveyor, ccii with its trim bank
+* ------------------------------------------------------------------------------
+
+.subckt conveyor vdd vss y x zp zn b0 b1 b2 b3 b4 vbn vbp vbnc vbpc
+
+xccii  vdd vss y xi zp zn vbn vbp vbnc vbpc  ccii
+xbank  vdd vss xi x b0 b1 b2 b3 b4           trim_bank
+
+.ends conveyor

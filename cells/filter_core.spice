@@ -1,0 +1,104 @@
+* ==============================================================================
+* filter_core.spice    Biquad core: conveyors, capacitors, bias, returns
+* ==============================================================================
+
+.subckt filter_core vdd vss iin tin vref vbn vbp ibias
++ code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
++ test tsel0 tsel1 tsel2 atf ats
+
+* ------------------------------------------------------------------------------
+* Bias and mid-rail return
+* ------------------------------------------------------------------------------
+
+xbias  vdd vss ibias vbn vbp vbnc vbpc                                  bias
+xbuf   vdd vss vbn vbp vref vcm                                         vcm_buffer
+
+* vref feeds two op-amp inputs whose gate capacitance couples their outputs
+* back into it. The decoupling capacitor holds it, so the follower keeps its
+* margin, and filters the reference's noise.
+xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ------------------------------------------------------------------------------
+* Conveyors
+* ------------------------------------------------------------------------------
+* Node A is iin. Conveyor 1 damps node A from Z- and integrates onto node B
+* from Z+. Conveyor 2 feeds node A back from Z- and drives the TIA from Z+.
+
+xcv1   vdd vss iin x1 nb  iin code1_0 code1_1 code1_2 code1_3 code1_4 vbn vbp vbnc vbpc conveyor
+xcv2   vdd vss nb  x2 tin iin code2_0 code2_1 code2_2 code2_3 code2_4 vbn vbp vbnc vbpc conveyor
+
+xmux   vdd vss iin nb x1 x2 vcm atf ats test tsel0 tsel1 tsel2          test_mux
+
+* ------------------------------------------------------------------------------
+* C1 on node A
+* ------------------------------------------------------------------------------
+* 25.0 pF of MIM: with about 0.5 pF of devices and wire and a 2.5 pF source
+* the node totals 28 pF at the middle of the allowed 0 to 5 pF source.
+
+xc1_1  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_2  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_3  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_4  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_5  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_6  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_7  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_8  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_9  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_10 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_11 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_12 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_13 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_14 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+
+* ------------------------------------------------------------------------------
+* C2 on node B
+* ------------------------------------------------------------------------------
+* 55.5 pF of MIM, 56 pF with the devices and wire on node B
+
+xc2_1  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_2  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_3  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_4  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_5  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_6  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_7  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_8  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_9  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_10 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_11 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_12 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_13 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_14 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_15 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_16 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_17 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_18 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_19 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_20 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_21 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_22 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_23 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_24 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_25 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_26 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_27 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_28 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_29 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_30 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_na   iin  vss 120f   $ node A across both conveyors and the mux
+cw_nb   nb   vss 120f   $ node B across both conveyors and the mux
+cw_x1   x1   vss 40f    $ bank 1 to its return gate
+cw_x2   x2   vss 40f    $ bank 2 to its return gate
+cw_vcm  vcm  vss 80f    $ buffer to both return gates
+cw_bias vbn  vss 60f    $ bias lines along the core
+cw_biap vbp  vss 60f
+cw_bnc  vbnc vss 60f
+cw_bpc  vbpc vss 60f
+
+.ends filter_core

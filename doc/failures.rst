@@ -1,0 +1,89 @@
+==========================
+alembic-filter failure log
+==========================
+
+Each entry is a design failure met while building the channel, with its cause
+and its fix. Open entries say so.
+
+1. Conveyor
+===========
+
+1.1 Level-shift mirror inputs in triode
+   A pfet_01v8_lvt level shifter in front of the X-branch mirror inputs has a
+   V_SG that spreads from 0.25 V to 0.67 V over the corners. The lower input
+   fell to 0.09 V at tt and 0.03 V at slow_cold, so the Z quiescent imbalance
+   reached 6 uA at tt and 22 uA at slow_cold. Fixed with a flipped-voltage
+   follower current sensor on each side, whose follower copies the cascode
+   unit, so the M3 and M4 drains sit 0.25 V from their rails at every corner
+   and the imbalance dropped to about 0.5 uA.
+
+1.2 Bypass gates too small
+   With two NMOS and four PMOS fingers the worst bypass gate was 150 Ohm at
+   tt. Doubling the fingers gave 75 Ohm at tt and 109 Ohm at slow_cold.
+
+1.3 Bank span too short
+   R_min of 5.75 units gave 13.78 kOhm at code 31. Six series units of
+   l = 2.56 um give 13.96 kOhm at code 31 and 7.51 kOhm at code 0.
+
+1.4 Y-to-X tracking error (open)
+   The Y-to-X gain error is 3.7 % to 4.9 % against 1 %. M3 and M4 at L = 0.5
+   see their V_DS move with the X voltage while the M1 and M2 diodes do not,
+   so drain-induced barrier lowering separates them. The bare loop gives 0.973
+   at L = 0.5, 0.985 at L = 1 and 0.991 at L = 2. The error scales R_X,int
+   and is read by the trim's DC readings.
+
+1.5 R_X,int drift (open)
+   R_X,int falls 14 % to 16 % from -40 C to 125 C against 5 %. The translinear
+   loop's quiescent current rises faster than the PTAT bias (8.8 uA, 11.9 uA
+   and 16.7 uA at -40 C, 27 C and 125 C). The fall partly offsets the rise of
+   res_high_po in the path.
+
+2. Output op-amp
+================
+
+2.1 Input pair near triode at slow_cold
+   pfet_01v8 loads need 1.18 V of V_SG at tt. Fixed by moving the loads and
+   the output device to pfet_01v8_lvt.
+
+2.2 Low gain at fast_hot
+   An output device at L = 1 (and at L = 0.6) against L = 2 loads lifted the
+   first stage's output above the mirror node and pushed the loads towards
+   triode, down to 38 dB of gain. Fixed by giving the output device the load's
+   L = 2 finger at a 2:1 ratio.
+
+2.3 Input noise
+   A 20 uA tail gave 18 nV/rtHz. Moving from a 20 uA and 60 uA split to 40 uA
+   and 40 uA gave 11.9 nV/rtHz at tt.
+
+2.4 Nulling resistor
+   4.3 kOhm gave 58 degrees in the TIA loop at fast_hot, 6.8 kOhm gives 64
+   degrees, and 8 kOhm collapses the margin to about 25 degrees.
+
+3. Mid-rail buffer
+==================
+
+3.1 First buffer unstable
+   The first flipped-follower buffer crossed unity at 150 MHz to 210 MHz with
+   -24 degrees of margin at +40 uA. Capacitors on both output gates brought it
+   to 47.6 degrees at tt and 31.8 degrees at slow_cold, at the cost of output
+   impedance.
+
+3.2 Output impedance and noise (open)
+   The follower's own output resistance sets 45 Ohm to 59 Ohm at 100 kHz, and
+   the compensation capacitors raise it to 118 Ohm to 266 Ohm at 1 MHz. A
+   43 kOhm divider from vdd adds about 19 nV/rtHz, and the output noise is
+   67 nV/rtHz at 10 kHz.
+
+3.3 Class-AB idle current spread (open)
+   The floating control pair's density does not match its diodes, so the idle
+   current runs from 34 uA at slow_cold to 87 uA at fast_hot.
+
+4. Channel
+==========
+
+4.1 Dynamic range (open)
+   The first whole channel gave 46.4 dB to 47.5 dB at tt against 57 dB. A
+   per-device noise summary at tt and code 0 showed flicker of the conveyors'
+   small mirror devices first (the Z- turnaround diodes, quarter copies
+   mirrored up four times), then the noise of the bias lines (the one unit
+   that pulls the vbp diode), then the mid-rail buffer's divider.
