@@ -22,6 +22,7 @@
 vdut     vdd_dut  0        {vdd}
 vbench   vdd_tb   0        {vdd}
 xref     vdd_tb   0        vbn      vbp      vbnc     vbpc     bias_reference
+xvcm     vdd_tb   0        vbn      vbp      vref_buffer vcm_buffer_out vcm_buffer
 
 * ==============================================================================
 * Code pins
@@ -58,41 +59,13 @@ vzn      zn       0        {vcm_start}
 set wr_singlescale
 
 * ------------------------------------------------------------------------------
-* Centre of the Y window
+* vcm from the mid-rail buffer
 * ------------------------------------------------------------------------------
 
-* vcm is placed midway between the points where dI_X/dY falls to 97 % of its
-* peak, that is, where the Y source or sink leaves saturation.
-dc vy 0.5 1.4 0.005
-let ix     = -i(vsense)
-let slope  = abs(deriv(ix))
-let peak   = vecmax(slope)
-let points = length(slope)
-let top    = 0
-let k      = 0
-while k < points
-  if slope[k] eq peak
-    let top = k
-  end
-  let k = k + 1
-end
-let low  = top
-let high = top
-let k    = 0
-while k < points
-  if (low > 0) & (slope[low-1] >= 0.97*peak)
-    let low = low - 1
-  end
-  if (high < points-1) & (slope[high+1] >= 0.97*peak)
-    let high = high + 1
-  end
-  let k = k + 1
-end
-let ylow  = v(y)[low]
-let yhigh = v(y)[high]
-let vcm   = (ylow + yhigh)/2
-echo "y_low_v = $&ylow"
-echo "y_high_v = $&yhigh"
+* The channel returns X to the buffer's vcm, which sits below the centre of
+* the diodes' window by design, so the bench holds its pins at that level.
+op
+let vcm = v(vref_buffer)
 echo "vcm_v = $&vcm"
 set vcm = $&vcm
 alter vy dc = $vcm

@@ -25,13 +25,13 @@ vground  vss   0    0
 bbiasn   vddt  vbn  i=unit*(temper+273.15)/tnom_k
 rbiasn   vddt  vbn  10meg
 cbiasn   vddt  vbn  1p
-xbiasn   vbn   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasn   vbn   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwbn     vbn   vss  50f
 
 bbiasp   vbp   vss  i=unit*(temper+273.15)/tnom_k
 rbiasp   vbp   vss  10meg
 cbiasp   vbp   vss  1p
-xbiasp   vbp   vbp  vddt vddt sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbiasp   vbp   vbp  vddt vddt sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 cwbp     vbp   vss  50f
 
 * ------------------------------------------------------------------

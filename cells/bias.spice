@@ -9,32 +9,56 @@
 * Input branch, ibias into two cascoded sink units
 * ------------------------------------------------------------
 * Rshift lifts the cascode gates above vbn so that the sinks sit near 0.25 V
-xrshift ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xcasc1  vbn  ibias sink1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc2  vbn  ibias sink2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink1  sink1 vbn  vss   vss sky130_fd_pr__nfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2  sink2 vbn  vss   vss sky130_fd_pr__nfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrshift ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=14
+xcasc1  vbn   ibias sink  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xcasc2  vbn   ibias sink  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsink1  sink  vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsink2  sink  vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* The cascode line takes the pin voltage through a filter, it carries no DC current
+* Stacking units for more area at this current breaks the copy ratio by
+* 6 % to 13 % over the corners, so the diode stays two parallel units and
+* the capacitor cuts only its white noise. A series resistor would add
+* its own kT/C at the same settling time. The capacitor is no larger
+* because ibias must charge it during the ramp, and at slow_cold twice
+* this value leaves vbn 0.25 V low when the ramp ends.
+xcvbn1  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+
+* the cascode line carries no DC current, so it takes the pin voltage through a filter
 xrfilter ibias vbnc vss sky130_fd_pr__res_high_po w=0.35 l=54
 
 * ------------------------------------------------------------
 * PMOS source line
 * ------------------------------------------------------------
-* one sink unit pulls one source unit through its cascode
-xpsrc   pdrain vbp  vdd    vdd sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcasc  vbp    vbpc pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncasc3 vbp    vbnc sink3  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink3  sink3  vbn  vss    vss sky130_fd_pr__nfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Three units pull a three-unit cascoded diode. The third unit lowers the
+* share of the sinks' and sources' own flicker on vbp.
+xnsink1 nsink vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsink2 nsink vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsink3 nsink vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
+xncasc1 vbp   vbnc  nsink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xncasc2 vbp   vbnc  nsink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xncasc3 vbp   vbnc  nsink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+xpsrc1  psrc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=24 l=6  ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpsrc2  psrc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=24 l=6  ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpsrc3  psrc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=24 l=6  ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpcasc1 vbp   vbpc  psrc  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasc2 vbp   vbpc  psrc  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasc3 vbp   vbpc  psrc  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Returned to vss, because returned to vdd it must slew 1.3 V down at
+* start-up and vbp then settles in 12 us. vbp thus stops following vdd
+* above about 200 kHz.
+xcvbp1  vbp   vss   sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+xcvbp2  vbp   vss   sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
 * ------------------------------------------------------------
 * PMOS cascode line
 * ------------------------------------------------------------
 * Rdrop stands for the 0.25 V drop across a source unit, so vbpc is one cascode V_SG below it
-xrdrop  vdd    ptop vss sky130_fd_pr__res_high_po w=0.35 l=54
-xpdiode vbpc   vbpc ptop   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncasc4 vbpc   vbnc sink4  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink4  sink4  vbn  vss    vss sky130_fd_pr__nfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdrop  vdd   ptop  vss sky130_fd_pr__res_high_po w=0.35 l=54
+xpdiode vbpc  vbpc  ptop  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncasc4 vbpc  vbnc  sink4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsink4  sink4 vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------
 * Wire loads

@@ -36,56 +36,66 @@ xmux   vdd vss iin nb x1 x2 vcm atf ats test tsel0 tsel1 tsel2          test_mux
 * 25.0 pF of MIM: with about 0.5 pF of devices and wire and a 2.5 pF source
 * the node totals 28 pF at the middle of the allowed 0 to 5 pF source.
 
-xc1_1  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_2  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_3  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_4  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_5  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_6  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_7  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_8  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_9  iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_10 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_11 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_12 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_13 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
-xc1_14 iin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_1  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_2  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_3  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_4  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_5  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_6  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_7  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_8  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_9  na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_10 na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_11 na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_12 na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_13 na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
+xc1_14 na_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.4
 
 * ------------------------------------------------------------------------------
 * C2 on node B
 * ------------------------------------------------------------------------------
 * 55.5 pF of MIM, 56 pF with the devices and wire on node B
 
-xc2_1  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_2  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_3  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_4  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_5  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_6  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_7  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_8  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_9  nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_10 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_11 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_12 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_13 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_14 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_15 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_16 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_17 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_18 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_19 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_20 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_21 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_22 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_23 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_24 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_25 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_26 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_27 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_28 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_29 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
-xc2_30 nb  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_1  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_2  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_3  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_4  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_5  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_6  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_7  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_8  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_9  nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_10 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_11 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_12 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_13 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_14 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_15 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_16 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_17 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_18 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_19 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_20 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_21 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_22 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_23 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_24 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_25 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_26 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_27 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_28 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_29 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+xc2_30 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
+
+* ------------------------------------------------------------------------------
+* Phase lead
+* ------------------------------------------------------------------------------
+* The conveyors' Y-to-X and mirror poles lag each integrator by about 2 degrees
+* at 400 kHz, which raises Q to about 0.74. A resistor in series with each
+* capacitor adds back that phase, with its zero near 5 MHz and 13 MHz.
+
+xlead1  iin  na_cap vss sky130_fd_pr__res_high_po w=2.85 l=9.3   $ 1.2 kOhm
+xlead2  nb   nb_cap vss sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 Ohm
 
 * ------------------------------------------------------------------------------
 * Wire loads

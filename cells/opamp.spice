@@ -24,14 +24,14 @@ xminb3    first  inp    tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=40     l=2   
 xminb4    first  inp    tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=40     l=2      ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 * tail sink, eight units (40 uA)
-xmtail1   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail2   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail3   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail4   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail5   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail6   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail7   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmtail8   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmtail1   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail2   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail3   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail4   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail5   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail6   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail7   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmtail8   tail   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
 
 * ------------------------------------------------------------------
 * Mirror load
@@ -65,14 +65,14 @@ xmout7    out    first  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16     l=2   
 xmout8    out    first  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16     l=2      ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * output sink, eight units (40 uA)
-xmsink1   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink2   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink3   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink4   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink5   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink6   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink7   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink8   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2      l=2      ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmsink1   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink2   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink3   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink4   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink5   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink6   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink7   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
+xmsink8   out    vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=6      l=6      ad=1.74   as=1.74   pd=12.58   ps=12.58
 
 * ------------------------------------------------------------------
 * Miller compensation

@@ -8,76 +8,139 @@
 * ------------------------------------------------------------
 * Y branch replica
 * ------------------------------------------------------------
-* M1 and M2 of the conveyor at full size and 10 uA. Two equal resistors put
-* the follower gate halfway between vdd and the top of the stack, which is the
-* window centre plus one M1 V_GS.
-xrtop  vdd  gate vss sky130_fd_pr__res_high_po w=0.35 l=43
-xrbot  gate top  vss sky130_fd_pr__res_high_po w=0.35 l=43
-xm1a   top  top  yrep yrep sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1b   top  top  yrep yrep sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1c   top  top  yrep yrep sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1d   top  top  yrep yrep sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2a   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2c   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2d   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2e   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2f   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2g   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2h   vss  vss  yrep yrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* divider noise filter
-xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The ccii's M1 and M2 fingers at its own 2.5 uA, under vdd, then sixteen
+* equal units to vss. The lift tap sits six units above vss, two below the
+* middle, so vref lands below the diodes' centre by the extra V_SD that the
+* Y branch's PMOS source needs over its NMOS sink. The tap three units above
+* vss biases the cascodes.
+xm1a   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1b   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1c   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1d   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2a   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2d   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2e   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2f   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2g   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2h   stack stack yrep  yrep  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xru1   stack ru1   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru2   ru1   ru2   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru3   ru2   ru3   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru4   ru3   ru4   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru5   ru4   ru5   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru6   ru5   ru6   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru7   ru6   ru7   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru8   ru7   ru8   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru9   ru8   ru9   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru10  ru9   lift  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru11  lift  ru11  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru12  ru11  ru12  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru13  ru12  ctap  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru14  ctap  ru14  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru15  ru14  ru15  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xru16  ru15  vss   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+
+* ------------------------------------------------------------
+* Reference filter
+* ------------------------------------------------------------
+* The follower gates draw no current, so the long leg adds no offset. With the
+* MIM it holds the stack's thermal noise to a few nV/rtHz at 100 kHz.
+xrfilt lift  vg    vss sky130_fd_pr__res_high_po w=0.35 l=199
+xcfilt vg    vss   sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 
 * ------------------------------------------------------------
 * Reference output
 * ------------------------------------------------------------
-* half-size M1 copy at 2.5 uA a finger drops exactly one M1 V_GS to vref
-xvref1 vdd  gate vref vref sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvref2 vdd  gate vref vref sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvrefs vref vbn  vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one unit on four M2 fingers, cascoded like the buffer follower so that both
+* followers see the same V_SD and vcm tracks vref
+xvsrc  vref   vbp  vdd    vdd    sky130_fd_pr__pfet_01v8     w=24  l=6   ad=6.96 as=6.96 pd=48.58 ps=48.58
+xvf1   rdrain vg   vref   vref   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvf2   rdrain vg   vref   vref   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvf3   rdrain vg   vref   vref   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvf4   rdrain vg   vref   vref   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvc1   vss    ctap rdrain rdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvc2   vss    ctap rdrain rdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------
-* Flipped follower
+* Cascoded flipped follower
 * ------------------------------------------------------------
-* M1 copy at 10 uA, so vcm sits one M1 V_GS under the gate
-xfol1  drive gate sense sense sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol2  drive gate sense sense sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol3  drive gate sense sense sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol4  drive gate sense sense sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Kelvin strap from the output devices to the follower source, about 40 um of metal 1
-rstrap sense vcm 5
+* 12.5 uA on ten M2 fingers, the conveyor's own density, so that the
+* follower's gm outweighs the sink and source noise behind it
+xfol1  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol2  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol3  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol4  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol5  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol6  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol7  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol8  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol9  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol10 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas1  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas2  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas3  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas4  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas5  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* three source units feed the follower and the class-AB control
-xsrc1  drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc2  drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc3  drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one sink unit returns the control current
-xsnk1  lower vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Kelvin strap from the output devices to the follower source, 40 squares of metal 1
+rstrap sense vcm sky130_fd_pr__res_generic_m1 w=0.5 l=20
+
+* Three sinks at 5 uA, 12.5 uA for the follower and 2.5 uA for the pair.
+* They sit straight on driven without a cascode, which frees the V_DS for a
+* quarter-density channel of four times the unit area, for flicker, and for
+* the fast_hot saturation margin. W is trimmed to 11 because at full unit
+* density these long devices carry about 5 % more than the vbn diode, and the
+* excess would land in the follower and pull vcm off vref.
+xsnk1  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xsnk2  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xsnk3  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* half unit for the pair, since its noise reaches vcm through the follower
+xsrc1  drivep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------
 * Class-AB control
 * ------------------------------------------------------------
-* floating pair at half the density of its diodes below
-xctln  drive va lower vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xctlp  lower vb drive vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* floating pair at 1.25 uA each, a quarter of the width of the diodes it copies
+xfpn   drivep va driven vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfpp   driven vb drivep vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop compensation at the output gates
-xccomp  drive vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xccompn lower vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* NMOS side diodes, dionb copies the output sink at equal width
+xsrca  va   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=24  l=6   ad=6.96 as=6.96 pd=48.58 ps=48.58
+xdiona va   va   nmid vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdionb nmid nmid vss  vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* push-pull output, 5 uA source and 15 uA sink at rest
-xoutp  vcm  drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xoutn  vcm  lower vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PMOS side diodes, diopb sized for about 17 uA in the output source at rest
+xdiopb pmid pmid vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1   ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdiopa vb   vb   pmid vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnkb  vb   vbn  vss  vss sky130_fd_pr__nfet_01v8     w=6  l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* NMOS side translinear diodes
-xsrca  va   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=8 l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiona va   va   nmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdionb nmid nmid vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------
+* about 20 uA source and 7 uA sink at rest, the source also feeds the follower.
+* L = 1 on the source keeps its V_SG above the top unit's saturation when hot.
+xoutp  vcm  drivep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1   ad=6.96 as=6.96 pd=48.58 ps=48.58
+xoutn  vcm  driven vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* PMOS side translinear diodes
-xdiopb pmid pmid vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiopa vb   vb   pmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnkb  vb   vbn  vss  vss sky130_fd_pr__nfet_01v8     w=2 l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------
+* dominant pole on driven, series leg for the zero
+xrzero driven zcomp  vss sky130_fd_pr__res_high_po w=0.35 l=5
+xccomp zcomp  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Only driven carries the follower's signal, so drivep would integrate on its
+* own when the floating PMOS turns off while sourcing. The 8 pF ties it to
+* driven above about 2 MHz and keeps the PMOS path to one pole.
+xcpair drivep driven sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* Output snubber, 2 kOhm of damping above 4 MHz and no DC current. It lifts
+* the output pole, which is set by the 2 pF of return wiring.
+xrsnub vcm    snub   vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xcsnub snub   vss    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ------------------------------------------------------------
 * Wire loads

@@ -38,6 +38,36 @@ and its fix. Open entries say so.
    and 16.7 uA at -40 C, 27 C and 125 C). The fall partly offsets the rise of
    res_high_po in the path.
 
+1.6 Noise of the first conveyor
+   The first whole channel gave 46.4 dB of dynamic range at tt against 57 dB.
+   The Z- turnarounds were quarter copies mirrored up four times, so their
+   flicker reached the output four times over, and the NMOS mirror fingers
+   were small (W = 4, L = 2). Fixed with full-size turnarounds, long NMOS
+   mirror fingers (W = 3, L = 12) at low gm/I, and unit devices three times
+   longer and wider. The NMOS mirrors then need about 0.4 V of V_DS, which a
+   local cascode bias lifted by I x R above vbnc gives them. The channel
+   reached 55.5 dB at tt (``noise`` bench, code 0).
+
+1.7 Y window too narrow at slow_cold
+   With 10 uA in M1 and M2 the Y window at slow_cold was about 0.21 V wide
+   against the 0.25 V that code 31 swings, and THD at slow_cold and code 31
+   was -41 dBc. The Y branch now runs 2.5 uA through the same fingers, and
+   M3 and M4 have four times the fingers, so the X branch keeps 10 uA and
+   R_X,int stays near 2 kOhm while V_GS1 + V_SG2 drops by about 80 mV.
+
+1.8 vcm above the window's centre
+   With the lower V_GS the THD at slow_cold and code 31 was still -43 dBc.
+   The Y branch's PMOS source ran out of V_SD at the top of the swing while
+   its NMOS sink kept 0.2 V to spare, because the replica's centre leaves out
+   the two sources' saturation voltages. Moving the replica's tap two units
+   (about 80 mV at slow_cold) lower gave -51.8 dBc.
+
+1.9 Excess phase raised Q
+   The larger Y-to-X and mirror capacitances lag each integrator by about 2
+   degrees at 400 kHz. The corner at code 12 rose to 442 kHz with 0.16 dB of
+   peaking. A phase-lead resistor in series with each capacitor (1.2 kOhm with
+   C1, 600 Ohm with C2) brought it back to 400 kHz and 0.02 dB.
+
 2. Output op-amp
 ================
 
@@ -77,6 +107,16 @@ and its fix. Open entries say so.
 3.3 Class-AB idle current spread (open)
    The floating control pair's density does not match its diodes, so the idle
    current runs from 34 uA at slow_cold to 87 uA at fast_hot.
+
+3.4 Reference filter too slow for start-up
+   The second buffer filtered its reference with 2 MOhm and 25 pF, a 50 us
+   time constant, and the channel took 147 us to settle against 50 us. The
+   filter resistor is now 200 kOhm.
+
+3.5 Reference follower margin
+   In the channel the follower of vref to vrefo had 48 to 54 degrees with the
+   ADC's 5 pF on its output. A 1 kOhm res_high_po between the follower and the
+   pin isolates the load, and the margin is 75 to 85 degrees.
 
 4. Channel
 ==========

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ccii_netlist.py    Types out the ccii's finger-repeated netlist
+# ==============================================================================
+"""Writes cells/ccii.spice. Every matched device is a list of repeated fingers,
+so the netlist is typed out here and committed beside this script."""
+
+import sys
+
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+Y_FINGER = (10, 0.5)          # W, L of every M1 to M4 finger
+M1_FINGERS, M2_FINGERS = 4, 8
+M3_FINGERS, M4_FINGERS = 16, 32
+TOP = (PFET, 8, 4, 4)         # top shunt and each top copy: model, W, L, fingers
+BOTTOM = (NFET, 3, 12, 4)     # bottom shunt and each bottom copy
+P_CASCODE = (8, 0.5)
+N_CASCODE = (2, 0.5)
+LIFT_LENGTH = 75              # res_high_po w=0.35 under the local NMOS cascode bias
+PLIFT_LENGTH = 75             # the same over the local PMOS cascode bias, 0 for vbpc
+FOLLOWER_UNITS = 0.5          # each sensor follower's bias in units of 5 uA
+
+
+def device(name, drain, gate, source, body, model, width, length):
+    area = f"{0.29 * width:.4g}"
+    perimeter = f"{2 * (width + 0.29):.4g}"
+    return (f"{name:<10} {drain:<12} {gate:<12} {source:<12} {body:<5} {model:<28} "
+            f"w={width:<4g} l={length:<4g} ad={area:<6} as={area:<6} pd={perimeter:<6} ps={perimeter}")
+
+
+def fingers(lines, prefix, count, *terminals):
+    for index in range(1, count + 1):
+        lines.append(device(f"{prefix}{index}", *terminals))
+
+
+def netlist():
+    pc = "vbpc_lift" if PLIFT_LENGTH else "vbpc"
+    lines = []
+    add = lines.append
+    title = lambda text: lines.extend(["", "* " + "-" * 78, f"* {text}", "* " + "-" * 78])
+
+    add("* " + "=" * 78)
+    add("* ccii.spice    Dual-output class-AB mixed-translinear conveyor")
+    add("* " + "=" * 78)
+    add("* Typed out by tools/ccii_netlist.py; edit the script, not this file.")
+    add("")
+    add(".subckt ccii vdd vss y xi zp zn vbn vbp vbnc vbpc")
+
+    title("Y branch")
+    add("* 2.5 uA through M1 and M2: a quarter of the X branch's current, so both")
+    add("* diodes run a low V_GS and the Y window holds +/-126 mV at slow_cold.")
+    add(device("xmsrcy", "gate_n", "vbp", "vdd", "vdd", PFET, 12, 6) + "   $ half unit")
+    fingers(lines, "xm1_", M1_FINGERS, "gate_n", "gate_n", "y", "y", NLVT, *Y_FINGER)
+    fingers(lines, "xm2_", M2_FINGERS, "gate_p", "gate_p", "y", "y", PLVT, *Y_FINGER)
+    add(device("xmsnky", "gate_p", "vbn", "vss", "vss", NFET, 3, 6) + "   $ half unit")
+
+    title("X branch")
+    add("* Four times the Y fingers, 10 uA in weak inversion: R_X,int about 2 kOhm")
+    fingers(lines, "xm3_", M3_FINGERS, "top_in", "gate_n", "xi", "xi", NLVT, *Y_FINGER)
+    fingers(lines, "xm4_", M4_FINGERS, "bottom_in", "gate_p", "xi", "xi", PLVT, *Y_FINGER)
+
+    title("Mirror inputs")
+    add("* Flipped-follower sensors hold the M3 and M4 drains 0.4 V from the rails,")
+    add("* so no diode stacks over the X branch.")
+    model, width, length, count = TOP
+    fingers(lines, "xmtop", count, "top_in", "top_gate", "vdd", "vdd", model, width, length)
+    add(device("xmtopf", "top_gate", pc, "top_in", "vdd", PLVT, *P_CASCODE))
+    add(device("xmtopfc", "top_gate", "vbnc", "top_tail", "vss", NLVT, *N_CASCODE))
+    add(device("xmtopfs", "top_tail", "vbn", "vss", "vss", NFET, 6 * FOLLOWER_UNITS, 6))
+
+    add("")
+    add("* The mirrors run at low gm/I for noise and need about 0.4 V across them,")
+    add("* so their cascodes and followers take local biases lifted by I x R beyond")
+    add("* vbnc's and vbpc's 0.25 V. The followers run half a unit each.")
+    add(device("xmlifts", "vbnc_lift", "vbp", "vdd", "vdd", PFET, 24, 6))
+    add(device("xmliftd", "vbnc_lift", "vbnc_lift", "lift_r", "vss", NLVT, 4, 0.5))
+    add(f"{'xrlift':<10} {'lift_r':<12} {'vss':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={LIFT_LENGTH}")
+    if PLIFT_LENGTH:
+        add(device("xmpliftd", "vbpc_lift", "vbpc_lift", "plift_r", "vdd", PLVT, 16, 0.5))
+        add(f"{'xrplift':<10} {'vdd':<12} {'plift_r':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={PLIFT_LENGTH}")
+        add(device("xmplifts", "vbpc_lift", "vbn", "vss", "vss", NFET, 6, 6))
+    model, width, length, count = BOTTOM
+    fingers(lines, "xmbot", count, "bottom_in", "bottom_gate", "vss", "vss", model, width, length)
+    add(device("xmbotf", "bottom_gate", "vbnc_lift", "bottom_in", "vss", NLVT, *N_CASCODE))
+    add(device("xmbotfc", "bottom_gate", "vbpc", "bottom_tail", "vdd", PLVT, *P_CASCODE))
+    add(device("xmbotfs", "bottom_tail", "vbp", "vdd", "vdd", PFET, 24 * FOLLOWER_UNITS, 6))
+
+    title("Z+ output, +I_X")
+    model, width, length, count = TOP
+    for index in range(1, count + 1):
+        add(device(f"xmzpp{index}", "zp_top", "top_gate", "vdd", "vdd", model, width, length))
+        add(device(f"xmzppc{index}", "zp", pc, "zp_top", "vdd", PLVT, *P_CASCODE))
+    model, width, length, count = BOTTOM
+    for index in range(1, count + 1):
+        add(device(f"xmzpn{index}", "zp_bottom", "bottom_gate", "vss", "vss", model, width, length))
+        add(device(f"xmzpnc{index}", "zp", "vbnc_lift", "zp_bottom", "vss", NLVT, *N_CASCODE))
+
+    title("Z- output, -I_X")
+    add("* Full-size turnarounds, so no finger's noise is mirrored up")
+    top_model, top_width, top_length, top_count = TOP
+    bottom_model, bottom_width, bottom_length, bottom_count = BOTTOM
+    for index in range(1, top_count + 1):
+        add(device(f"xmtrnp{index}", "trn_top", "top_gate", "vdd", "vdd", top_model, top_width, top_length))
+        add(device(f"xmtrnpc{index}", "trn_in", pc, "trn_top", "vdd", PLVT, *P_CASCODE))
+    for index in range(1, bottom_count + 1):
+        add(device(f"xmtrnnc{index}", "trn_in", "vbnc_lift", "trn_mid", "vss", NLVT, *N_CASCODE))
+        add(device(f"xmtrnn{index}", "trn_mid", "trn_in", "vss", "vss", bottom_model, bottom_width, bottom_length))
+    for index in range(1, bottom_count + 1):
+        add(device(f"xmtrpn{index}", "trp_bottom", "bottom_gate", "vss", "vss", bottom_model, bottom_width, bottom_length))
+        add(device(f"xmtrpnc{index}", "trp_in", "vbnc_lift", "trp_bottom", "vss", NLVT, *N_CASCODE))
+    for index in range(1, top_count + 1):
+        add(device(f"xmtrppc{index}", "trp_in", pc, "trp_mid", "vdd", PLVT, *P_CASCODE))
+        add(device(f"xmtrpp{index}", "trp_mid", "trp_in", "vdd", "vdd", top_model, top_width, top_length))
+    for index in range(1, bottom_count + 1):
+        add(device(f"xmznn{index}", "zn_bottom", "trn_in", "vss", "vss", bottom_model, bottom_width, bottom_length))
+        add(device(f"xmznnc{index}", "zn", "vbnc_lift", "zn_bottom", "vss", NLVT, *N_CASCODE))
+    for index in range(1, top_count + 1):
+        add(device(f"xmznp{index}", "zn_top", "trp_in", "vdd", "vdd", top_model, top_width, top_length))
+        add(device(f"xmznpc{index}", "zn", pc, "zn_top", "vdd", PLVT, *P_CASCODE))
+
+    title("Wire loads")
+    for net, load in [("y", "20f"), ("xi", "25f"), ("zp", "20f"), ("zn", "20f"), ("gate_n", "10f"),
+                      ("gate_p", "15f"), ("top_gate", "10f"), ("bottom_gate", "10f")]:
+        add(f"cw_{net:<12} {net:<12} vss  {load}")
+    add("")
+    add(".ends ccii")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    for assignment in sys.argv[1:]:
+        name, value = assignment.split("=", 1)
+        globals()[name] = eval(value)
+    sys.stdout.write(netlist())

@@ -1,0 +1,25 @@
+# Dynamic range: recorded attempts
+
+The row `dynamic_range` asks for at least 57 dB at codes 0, 16 and 31 at every corner: the 8 uA-peak full scale (5.66 uA rms, 283 mV rms at vout) against the output noise that `.noise` integrates from 10 Hz to 1 MHz. 57 dB allows 400 uV rms at vout. Every figure below comes from the `noise` bench on the schematic, run with `signoff sim signoff/alembic.toml noise`.
+
+## Attempt 1
+
+Starting point: the first whole channel gave 46.4 dB at tt and code 0. A per-device summary (the same deck with a points-per-summary argument on `.noise`) put the flicker of the conveyors' small NMOS mirror fingers first, with the Z- turnarounds multiplying a quarter copy's noise by four, then the bias lines, then the mid-rail buffer.
+
+Changes, in order, each measured at tt and code 0 unless noted:
+
+| Change | Worst corner and code | Figure |
+|---|---|---|
+| first channel | tt, code 0 | 46.4 dB |
+| unit devices three times longer and wider, bias lines on larger reference devices | tt, code 0 | 47 dB |
+| full-size Z- turnarounds | tt, code 0 | 50.8 dB |
+| NMOS mirror fingers W = 3, L = 12 on a 0.4 V local cascode bias | tt, code 0 | 55.2 dB |
+| Y branch at 2.5 uA, X branch at four times the fingers | tt, code 0 | 55.6 dB |
+| phase-lead resistors with C1 and C2 | fast_hot, code 0 | 54.1 dB |
+| mid-rail buffer: wider follower, long sinks | fast_hot, code 0 | 54.3 dB |
+| PMOS mirror fingers W = 8, L = 4 on a 0.4 V local cascode bias | fast_hot, code 0 | 55.1 dB |
+| sensor followers at half a unit | fast_hot, code 0 | 55.4 dB |
+
+Best figure of this attempt: 55.4 dB at fast_hot and code 0, and 57 dB or more at tt and slow_cold for codes 16 and 31 (see the sign-off table). What limits it now, at fast_hot and code 0: the buffer's follower sinks (about 75 uV each at vout), the Y-branch sink of conveyor 2 (about 80 uV), conveyor 2's top follower bias, the M1 fingers at 2.5 uA, and the bias block's input diode. The kit's NMOS model gives about twice the thermal noise of a long-channel estimate, so every NMOS current source that reaches a filter node or conveyor 2's Z+ output counts.
+
+Tried and dropped: PMOS mirror fingers at W/L = 1 (THD at slow_cold fell to -37 dBc because the shunt left saturation at the class-AB peak), a smaller PMOS lift (THD -40 dBc), longer NMOS fingers on a 0.5 V lift (THD -47 dBc).
