@@ -1,8 +1,7 @@
 bias generator, unit copies against the pin current
-* ============================================================
-* bias.sp
-* Unit copy accuracy, gate voltages and supply current
-* ============================================================
+* ==============================================================================
+* bias.sp    Unit copy accuracy, gate voltages and supply current
+* ==============================================================================
 
 .param vcopy_low  = 0.7
 .param vcopy_high = 1.1

@@ -1,8 +1,7 @@
 * ccii testbench, conveyor with the trim bank at code 31
-* ------------------------------------------------------------------------------
-* ccii.sp
-* Conveyor figures at one corner and over temperature
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* ccii.sp    Conveyor figures at one corner and over temperature
+* ==============================================================================
 
 .include cells/conveyor.spice
 .include benches/include/bias_reference.sp

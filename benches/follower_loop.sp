@@ -1,4 +1,8 @@
 * alembic-filter reference follower loop gain
+* ==============================================================================
+* follower_loop.sp    Reference follower loop gain by Tian's probe
+* ==============================================================================
+
 *-------------------------------------------------------------------------------
 * Include
 *-------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 op-amp open loop, offset, swing, noise and idle current
-* ==================================================================
-* opamp.sp   open-loop figures of the output op-amp
-* ==================================================================
+* ==============================================================================
+* opamp.sp    Open-loop figures of the output op-amp
+* ==============================================================================
 
 * ------------------------------------------------------------------
 * Parameters

@@ -1,8 +1,7 @@
 test mux, routing table, return gate resistance, node leakage and capacitance
-* ============================================================
-* test_mux.sp
-* Test paths, return gates and filter node loading
-* ============================================================
+* ==============================================================================
+* test_mux.sp    Test paths, return gates and filter node loading
+* ==============================================================================
 
 .param vcm0   = {vdd/2+0.1}
 .param rpin   = 1meg

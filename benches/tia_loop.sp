@@ -1,4 +1,8 @@
 * alembic-filter TIA loop gain
+* ==============================================================================
+* tia_loop.sp    TIA loop gain by Tian's probe
+* ==============================================================================
+
 *-------------------------------------------------------------------------------
 * Include
 *-------------------------------------------------------------------------------

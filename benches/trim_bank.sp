@@ -1,8 +1,7 @@
 * trim_bank testbench, X-pin resistance over all codes
-* ------------------------------------------------------------------------------
-* trim_bank.sp
-* Bank steps and bypass gates at the X pin
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* trim_bank.sp    Bank steps and bypass gates at the X pin
+* ==============================================================================
 
 .include cells/conveyor.spice
 .include benches/include/bias_reference.sp

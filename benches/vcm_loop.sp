@@ -1,4 +1,8 @@
 * alembic-filter mid-rail buffer loop gain and output impedance
+* ==============================================================================
+* vcm_loop.sp    Mid-rail buffer loop gain and output impedance
+* ==============================================================================
+
 *-------------------------------------------------------------------------------
 * Include
 *-------------------------------------------------------------------------------

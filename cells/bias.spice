@@ -1,7 +1,6 @@
-* ============================================================
-* bias.spice
-* Cascoded gate voltages from the PTAT bias current
-* ============================================================
+* ==============================================================================
+* bias.spice    Cascoded gate voltages from the PTAT bias current
+* ==============================================================================
 
 .subckt bias vdd vss ibias vbn vbp vbnc vbpc
 

@@ -1,7 +1,6 @@
-* ------------------------------------------------------------------------------
-* conveyor.spice
-* Resistance-tunable conveyor, ccii with its trim bank
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* conveyor.spice    Resistance-tunable conveyor, ccii with its trim bank
+* ==============================================================================
 
 .subckt conveyor vdd vss y x zp zn b0 b1 b2 b3 b4 vbn vbp vbnc vbpc
 

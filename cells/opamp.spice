@@ -1,6 +1,6 @@
-* ==================================================================
-* opamp.spice    two-stage Miller op-amp, NMOS lvt input
-* ==================================================================
+* ==============================================================================
+* opamp.spice    Two-stage Miller op-amp, NMOS lvt input
+* ==============================================================================
 
 .subckt opamp vdd vss inp inn out vbn vbp
 

@@ -1,7 +1,6 @@
-* ============================================================
-* test_mux.spice
-* X return gates, tester paths and their decoder
-* ============================================================
+* ==============================================================================
+* test_mux.spice    X return gates, tester paths and their decoder
+* ==============================================================================
 
 .subckt test_mux vdd vss na nb x1 x2 vcm atf ats test tsel0 tsel1 tsel2
 

@@ -1,7 +1,6 @@
-* ------------------------------------------------------------------------------
-* trim_bank.spice
-* Five-bit binary resistor bank with transmission-gate bypasses
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* trim_bank.spice    Five-bit binary resistor bank with transmission-gate bypasses
+* ==============================================================================
 
 .subckt trim_bank vdd vss xi x b0 b1 b2 b3 b4
 

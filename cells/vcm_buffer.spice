@@ -1,7 +1,6 @@
-* ============================================================
-* vcm_buffer.spice
-* Y window reference and class-AB mid-rail buffer
-* ============================================================
+* ==============================================================================
+* vcm_buffer.spice    Y window reference and class-AB mid-rail buffer
+* ==============================================================================
 
 .subckt vcm_buffer vdd vss vbn vbp vref vcm
 

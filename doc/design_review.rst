@@ -50,8 +50,9 @@ in the pending list of the sign-off configuration.
      - serious
      - Bodies of M1 to M4 on their sources, low-voltage mirror inputs for M3
        and M4, vcm from a replica of the Y window's centre.
-     - ``ccii`` bench: Y-to-X tracking at +/-126 mV at slow_cold with code 31
-       (row ``ccii_tracking``); ``thd`` row at slow_cold and code 31.
+     - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
+       Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
+       pending: 4.7 % to 7.2 % against 1 %.
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -72,22 +73,24 @@ in the pending list of the sign-off configuration.
      - serious
      - The nominal code is the one that gives 400 kHz at tt, and the register
        resets to it.
-     - ``channel_typical`` at the nominal code. The register's reset check is
-       *pending*.
+     - ``channel_typical`` at the nominal code, 13. The register's reset
+       check is *pending*.
    * - 7
      - A mid-rail buffer at 100 Ohm to 300 Ohm moves the corner by +3.1 % and
        its noise reaches the output unshaped.
      - serious
      - At most 30 Ohm to 1 MHz and 12 nV/rtHz within 50 uA. The TIA takes
        vref, so the buffer carries only the X returns.
-     - ``vcm_loop`` bench: output impedance at 100 kHz and 1 MHz (row
-       ``vcm_impedance``); ``dynamic_range`` at code 0 and fast_hot.
+     - ``vcm_loop`` bench: output impedance at 100 kHz and 1 MHz (rows
+       ``vcm_impedance_100k`` and ``vcm_impedance_1meg``, pending);
+       ``dynamic_range`` at code 0 and fast_hot (pending).
    * - 8
      - R_X,int of 1.2 kOhm needs 77 uA to 115 uA per conveyor.
      - serious
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
-     - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``).
+     - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
+       pending at 11 % to 19 %).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
        high).
@@ -108,7 +111,8 @@ in the pending list of the sign-off configuration.
      - minor
      - Budget at code 0 and 125 C with flicker, long-channel Z mirrors, target
        60 dB.
-     - ``dynamic_range`` at codes 0, 16 and 31 at every corner.
+     - ``dynamic_range`` at codes 0, 16 and 31 at every corner (pending at
+       fast_hot, codes 0 and 16).
    * - 12
      - A slipped clock edge enters test mode while running.
      - minor
@@ -121,8 +125,9 @@ in the pending list of the sign-off configuration.
      - A follower of vref drives the pin vrefo, the ADC's reference, into
        5 pF. vout is benched against vrefo.
      - ``follower_loop`` bench (row ``follower_phase_margin``) and the
-       ``power`` bench's idle vout - vrefo at every corner (row
-       ``output_offset``).
+       ``power`` bench's idle vout - vrefo at every corner, where supply and
+       temperature both move (row ``output_offset``, pending at 21.5 mV
+       against 20 mV).
    * - 14
      - The 0 pF to 5 pF source capacitance moves Q by +/-9 % in R1*C1, and
        bank 1 cannot reach Q = 0.707 at the passive extremes.
