@@ -16,20 +16,24 @@ alembic-filter is a current-input anti-alias front end for sensor chips on SKY13
 
 ## 1. Results
 
-The table below gives the channel's figures on the schematic (transistors, with junction areas and estimated wire loads). Each figure names the `signoff sim` run that made it. Rows that are not met stand in `signoff/pending` with their reason.
+The table below gives the channel's figures on the schematic: transistors with junction areas and estimated wire loads, no layout yet. Every figure comes from one whole `signoff run signoff/alembic.toml` (the run that `make test` starts), from the bench named in the last column. Rows that are not met stand in `signoff/pending` with their reason.
 
-| Figure | tt | slow_cold | fast_hot | Limit | Run |
+| Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| -3 dB corner at the nominal code 12 (kHz) | 396.0 | 310.0 | 501.0 | 388 to 412 at tt | `channel` |
-| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.3 | 53.1 | 45.1 | 40 to 60 | `channel` |
-| THD at codes 0, 16, 31 (dBc) | -59.8, -58.5, -57.2 | | | -46 | `thd` |
-| TIA phase margin (deg) | 76.6 | 83.3 | 68.7 | 55 | `tia_loop` |
-| Reference follower phase margin (deg) | 80.0 | 84.7 | 75.5 | 55 | `follower_loop` |
-| Start-up from a 10 us ramp (us) | 13.8 | 15.7 | 13.1 | 50 | `startup` |
-| Power (mW) | 0.699 | | | 0.8 at tt | `power` |
-| Dynamic range, code 0 (dB) | 46.4 | | | 57 | `noise` |
+| -3 dB corner at the nominal code 13 (kHz) | 398.6 | | | 388 to 412 at tt | `channel` |
+| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 50.0 | 54.7 | 45.9 | 40 to 60 | `channel` |
+| THD, worst of codes 0, 16, 31 (dBc) | -54.9 | -50.9 | -50.6 | -46 | `thd` |
+| THD over 5 mismatch samples, worst (dBc) | -54.1 | | | -46 | `thd` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 57.2 | 58.9 | **55.4** | 57 | `noise` |
+| Supply current spread over 32 codes (%) | 0.027 | 0.026 | 0.009 | 1 | `supply` |
+| TIA phase margin (deg) | 86.1 | 94.5 | 75.9 | 55 | `tia_loop` |
+| Mid-rail buffer phase margin (deg) | 77.1 | 78.5 | 74.5 | 55 | `vcm_loop` |
+| Reference follower phase margin (deg) | 81.6 | 86.0 | 77.1 | 55 | `follower_loop` |
+| Start-up from a 10 us ramp to within 1 mV (us) | 42.4 | 46.0 | 38.5 | 50 | `startup` |
+| Power (mW) | 0.712 | | | 0.8 at tt | `power` |
+| Idle vout - vrefo (mV) | 20.2 | 21.5 | 21.4 | 20 (own row) | `power` |
 
-Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only; the trim rows hold the other corners.
+Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for codes 0 and 16 (55.4 dB and 56.9 dB). The recorded attempt is in `runs/dynamic_range.md`.
 
 ## 2. Use
 
@@ -37,8 +41,24 @@ The project needs the sign-off command `signoff`, installed on the build machine
 
 | Command | What it does |
 |---|---|
-| `make channel` | the whole channel at tt: -3 dB corner and transimpedance |
+| `make channel` | the whole channel at tt: -3 dB corner and transimpedance at the nominal code |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/alembic.toml` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints at the end of every run.
+
+## 3. Cells
+
+Every analog block is one SPICE subcircuit in `cells/`. The sign-off configuration lists the leaf cells, and the benches include the wrappers.
+
+| Cell | Contents |
+|---|---|
+| `ccii` | mixed-translinear class-AB conveyor with flipped-follower mirror inputs and Z+ and Z- outputs, typed out by `tools/ccii_netlist.py` |
+| `trim_bank` | R_min and five binary res_high_po segments with transmission-gate bypasses and their drivers |
+| `bias` | the four gate voltages from the 10 uA PTAT bias current |
+| `vcm_buffer` | Y-window replica for vref and the class-AB mid-rail buffer for both X returns |
+| `opamp` | two-stage Miller op-amp, used as the TIA and as the vref follower |
+| `test_mux` | X return gates, test gates and their decoder |
+| `conveyor`, `filter_core`, `tia_feedback`, `alembic_filter` | wrappers: conveyor with its bank, the biquad core with C1 and C2, the TIA's Rf and Cf, and the channel |
+
+The nominal code, 13 on both banks, gives 398.6 kHz at tt and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
