@@ -3,11 +3,10 @@
 # ==============================================================================
 
 PYTHON  ?= python3
-SIGNOFF ?= signoff
 CONFIG  := signoff/alembic.toml
 CORNER  ?= tt
 
-.PHONY: all channel bench test pytest signoff lock clean
+.PHONY: all channel bench ccii test pytest signoff clean
 
 all: test
 
@@ -16,10 +15,10 @@ all: test
 # ------------------------------------------------------------------------------
 
 channel:
-	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 bench:
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # What CI runs
@@ -31,7 +30,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	signoff run signoff/alembic.toml
+
+ccii:
+	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice
 
 clean:
 	rm -rf build

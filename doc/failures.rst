@@ -26,17 +26,18 @@ and its fix. Open entries say so.
    l = 2.56 um give 13.96 kOhm at code 31 and 7.51 kOhm at code 0.
 
 1.4 Y-to-X tracking error (open)
-   The Y-to-X gain error is 3.7 % to 4.9 % against 1 %. M3 and M4 at L = 0.5
+   The Y-to-X gain error is 4.7 % to 7.2 % against 1 % (``ccii`` bench,
+   code 31, at the buffer's vcm). M3 and M4 at L = 0.5
    see their V_DS move with the X voltage while the M1 and M2 diodes do not,
    so drain-induced barrier lowering separates them. The bare loop gives 0.973
    at L = 0.5, 0.985 at L = 1 and 0.991 at L = 2. The error scales R_X,int
    and is read by the trim's DC readings.
 
 1.5 R_X,int drift (open)
-   R_X,int falls 14 % to 16 % from -40 C to 125 C against 5 %. The translinear
-   loop's quiescent current rises faster than the PTAT bias (8.8 uA, 11.9 uA
-   and 16.7 uA at -40 C, 27 C and 125 C). The fall partly offsets the rise of
-   res_high_po in the path.
+   R_X,int moves 11 % to 19 % from -40 C to 125 C against 5 % (``ccii``
+   bench). The translinear loop's quiescent current rises faster than the
+   PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
+   first cut). The fall partly offsets the rise of res_high_po in the path.
 
 1.6 Noise of the first conveyor
    The first whole channel gave 46.4 dB of dynamic range at tt against 57 dB.
@@ -99,14 +100,19 @@ and its fix. Open entries say so.
    impedance.
 
 3.2 Output impedance and noise (open)
-   The follower's own output resistance sets 45 Ohm to 59 Ohm at 100 kHz, and
-   the compensation capacitors raise it to 118 Ohm to 266 Ohm at 1 MHz. A
-   43 kOhm divider from vdd adds about 19 nV/rtHz, and the output noise is
-   67 nV/rtHz at 10 kHz.
+   The follower's own output resistance set 45 Ohm to 59 Ohm at 100 kHz, the
+   compensation capacitors 118 Ohm to 266 Ohm at 1 MHz, and a 43 kOhm divider
+   from vdd gave 67 nV/rtHz at 10 kHz. The divider is now a filtered replica
+   stack, the follower has ten fingers at 12.5 uA and the sinks are long. The
+   block bench gives 19 nV/rtHz to 24 nV/rtHz at 100 kHz. In the channel
+   (``vcm_loop`` bench) the output impedance is 34 Ohm to 82 Ohm at 100 kHz
+   and 116 Ohm to 182 Ohm at 1 MHz against 30 Ohm: the follower sits near
+   triode under its cascode, which holds the loop gain low.
 
-3.3 Class-AB idle current spread (open)
-   The floating control pair's density does not match its diodes, so the idle
-   current runs from 34 uA at slow_cold to 87 uA at fast_hot.
+3.3 Class-AB idle current spread
+   The first floating control pair's density did not match its diodes, so the
+   idle current ran from 34 uA at slow_cold to 87 uA at fast_hot. With the
+   pair at a quarter of its diodes' width it runs 28 uA to 57 uA, 40 uA at tt.
 
 3.4 Reference filter too slow for start-up
    The second buffer filtered its reference with 2 MOhm and 25 pF, a 50 us
@@ -121,8 +127,24 @@ and its fix. Open entries say so.
 4. Channel
 ==========
 
-4.1 Dynamic range (open)
-   The first whole channel gave 46.4 dB to 47.5 dB at tt against 57 dB. A
+4.1 Bench reference with a second operating point
+   The block benches' PTAT reference fed an ideal current into a cascoded
+   diode. At slow_cold ngspice found a second solution with the cascode off
+   and vbp at -1.6 kV for some bank codes, so R_X,int jumped between 2.41 kOhm
+   and 2.79 kOhm and the bank read as non-monotonic. The reference diodes are
+   no longer cascoded, and the bank is monotonic at every corner.
+
+4.2 Block benches at the wrong vcm
+   The ccii and trim_bank benches first placed vcm at the centre of the
+   conveyor's own transconductance window, which at slow_cold landed at
+   1.15 V, well above the channel's 0.91 V. They now take vcm from the
+   vcm_buffer cell.
+
+4.3 Dynamic range (open)
+   The first whole channel gave 46.4 dB to 47.5 dB at tt against 57 dB. The
+   reworked channel gives 57.2 dB at tt and 55.4 dB at fast_hot and code 0;
+   the steps between are recorded with the dynamic-range attempts under
+   runs/. A
    per-device noise summary at tt and code 0 showed flicker of the conveyors'
    small mirror devices first (the Z- turnaround diodes, quarter copies
    mirrored up four times), then the noise of the bias lines (the one unit

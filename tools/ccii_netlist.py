@@ -135,7 +135,4 @@ def netlist():
 
 
 if __name__ == "__main__":
-    for assignment in sys.argv[1:]:
-        name, value = assignment.split("=", 1)
-        globals()[name] = eval(value)
     sys.stdout.write(netlist())
