@@ -1,0 +1,31 @@
+# ==============================================================================
+# test_tools.py    Crossings record writer
+# ==============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+
+import record_crossings  # noqa: E402
+
+
+def test_record_writes_header_and_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| thd | at most -46 |\n")
+    output = tmp_path / "crossings.md"
+    assert record_crossings.main(str(tmp_path), str(output)) == 0
+    text = output.read_text()
+    assert text.startswith("# Corner crossings")
+    assert "| thd | at most -46 |" in text
+
+
+def test_record_fails_without_table(tmp_path):
+    assert record_crossings.main(str(tmp_path), str(tmp_path / "crossings.md")) == 1
+    assert not (tmp_path / "crossings.md").exists()
+
+
+def test_record_fails_on_garbled_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("ngspice: error\n")
+    assert record_crossings.main(str(tmp_path), str(tmp_path / "crossings.md")) == 1
