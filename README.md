@@ -33,7 +33,7 @@ The table below gives the channel's figures on the schematic: transistors with j
 | Power (mW) | 0.712 | | | 0.8 at tt | `power` |
 | Idle vout - vrefo (mV) | 20.2 | 21.5 | 21.4 | 20 (own row) | `power` |
 
-Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for codes 0 and 16 (55.4 dB and 56.9 dB). The recorded attempt is in `runs/dynamic_range.md`. At the crossings (`make crossings`) start-up takes up to 52.8 us with the passives high, the transimpedance reaches 60.15 kOhm at ss and 125 C, and the Z+ gain falls to 0.962 with the passives low; these stand in the pending list too.
+Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for codes 0 and 16 (55.4 dB and 56.9 dB). The recorded attempt is in `runs/dynamic_range.md`. At the crossings (`make crossings`) start-up takes up to 52.8 us with the passives high, the transimpedance reaches 60.15 kOhm at ss and 125 C, and the Z+ gain falls to 0.962 with the passives low. These stand in the pending list too.
 
 ## 2. Use
 
