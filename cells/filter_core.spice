@@ -92,10 +92,13 @@ xc2_30 nb_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
 * ------------------------------------------------------------------------------
 * The conveyors' Y-to-X and mirror poles lag each integrator by about 2 degrees
 * at 400 kHz, which raises Q to about 0.74. A resistor in series with each
-* capacitor adds back that phase, with its zero near 5 MHz and 13 MHz.
+* capacitor adds back that phase, with its zero near 9 MHz on C1 and 6 MHz on
+* C2. Both are set on the channel bench at the nominal code. With the NMOS
+* mirror fingers degenerated, the earlier 1.2 kOhm and 600 Ohm left the corner
+* about 3 % low.
 
-xlead1  iin  na_cap vss sky130_fd_pr__res_high_po w=2.85 l=9.3   $ 1.2 kOhm
-xlead2  nb   nb_cap vss sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 Ohm
+xlead1  iin  na_cap vss sky130_fd_pr__res_high_po w=4.89 l=9.3   $ 700 Ohm
+xlead2  nb   nb_cap vss sky130_fd_pr__res_high_po w=7.64 l=9.3   $ 450 Ohm
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -65,7 +65,7 @@ xvc2   vss    ctap rdrain rdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 a
 * ------------------------------------------------------------
 * Cascoded flipped follower
 * ------------------------------------------------------------
-* 12.5 uA on ten M2 fingers, the conveyor's own density, so that the
+* 22.5 uA on eighteen M2 fingers, the conveyor's own density, so that the
 * follower's gm outweighs the sink and source noise behind it
 xfol1  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfol2  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -77,16 +77,28 @@ xfol7  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 a
 xfol8  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfol9  fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfol10 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol11 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol12 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol13 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol14 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol15 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol16 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol17 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfol18 fdrain vg   sense  sense  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas1  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas2  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas3  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas4  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas5  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas6  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas7  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas8  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcas9  driven ctap fdrain fdrain sky130_fd_pr__pfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Kelvin strap from the output devices to the follower source, 40 squares of metal 1
 rstrap sense vcm sky130_fd_pr__res_generic_m1 w=0.5 l=20
 
-* Three sinks at 5 uA, 12.5 uA for the follower and 2.5 uA for the pair.
+* Five sinks at 5 uA, 22.5 uA for the follower and 2.5 uA for the pair.
 * They sit straight on driven without a cascode, which frees the V_DS for a
 * quarter-density channel of four times the unit area, for flicker, and for
 * the fast_hot saturation margin. W is trimmed to 11 because at full unit
@@ -95,6 +107,8 @@ rstrap sense vcm sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xsnk1  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xsnk2  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xsnk3  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xsnk4  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xsnk5  driven vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * half unit for the pair, since its noise reaches vcm through the follower
 xsrc1  drivep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -111,15 +125,15 @@ xsrca  va   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=24  l=6   ad=6.96 as=6.9
 xdiona va   va   nmid vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdionb nmid nmid vss  vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* PMOS side diodes, diopb sized for about 17 uA in the output source at rest
-xdiopb pmid pmid vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1   ad=2.03 as=2.03 pd=14.58 ps=14.58
+* PMOS side diodes, diopb sized for about 28 uA in the output source at rest
+xdiopb pmid pmid vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1  ad=1.305 as=1.305 pd=9.58 ps=9.58
 xdiopa vb   vb   pmid vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsnkb  vb   vbn  vss  vss sky130_fd_pr__nfet_01v8     w=6  l=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------
-* about 20 uA source and 7 uA sink at rest, the source also feeds the follower.
+* about 28 uA source and 7 uA sink at rest, the source also feeds the follower.
 * L = 1 on the source keeps its V_SG above the top unit's saturation when hot.
 xoutp  vcm  drivep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1   ad=6.96 as=6.96 pd=48.58 ps=48.58
 xoutn  vcm  driven vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58

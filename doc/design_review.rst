@@ -52,7 +52,7 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 4.7 % to 7.2 % against 1 %.
+       pending: 4.8 % to 9.2 % against 1 %.
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -90,7 +90,7 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 11 % to 19 %).
+       pending at 11 % to 18 %).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
        high).
@@ -112,7 +112,7 @@ in the pending list of the sign-off configuration.
      - Budget at code 0 and 125 C with flicker, long-channel Z mirrors, target
        60 dB.
      - ``dynamic_range`` at codes 0, 16 and 31 at every corner (pending at
-       fast_hot, codes 0 and 16).
+       fast_hot, code 0).
    * - 12
      - A slipped clock edge enters test mode while running.
      - minor
@@ -126,7 +126,7 @@ in the pending list of the sign-off configuration.
        5 pF. vout is benched against vrefo.
      - ``follower_loop`` bench (row ``follower_phase_margin``) and the
        ``power`` bench's idle vout - vrefo at every corner, where supply and
-       temperature both move (row ``output_offset``, pending at 21.5 mV
+       temperature both move (row ``output_offset``, pending at 22.3 mV
        against 20 mV).
    * - 14
      - The 0 pF to 5 pF source capacitance moves Q by +/-9 % in R1*C1, and

@@ -26,7 +26,7 @@ and its fix. Open entries say so.
    l = 2.56 um give 13.96 kOhm at code 31 and 7.51 kOhm at code 0.
 
 1.4 Y-to-X tracking error (open)
-   The Y-to-X gain error is 4.7 % to 7.2 % against 1 % (``ccii`` bench,
+   The Y-to-X gain error is 4.8 % to 9.2 % against 1 % (``ccii`` bench,
    code 31, at the buffer's vcm). M3 and M4 at L = 0.5
    see their V_DS move with the X voltage while the M1 and M2 diodes do not,
    so drain-induced barrier lowering separates them. The bare loop gives 0.973
@@ -34,7 +34,7 @@ and its fix. Open entries say so.
    and is read by the trim's DC readings.
 
 1.5 R_X,int drift (open)
-   R_X,int moves 11 % to 19 % from -40 C to 125 C against 5 % (``ccii``
+   R_X,int moves 11 % to 18 % from -40 C to 125 C against 5 % (``ccii``
    bench). The translinear loop's quiescent current rises faster than the
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
@@ -67,7 +67,15 @@ and its fix. Open entries say so.
    The larger Y-to-X and mirror capacitances lag each integrator by about 2
    degrees at 400 kHz. The corner at code 12 rose to 442 kHz with 0.16 dB of
    peaking. A phase-lead resistor in series with each capacitor (1.2 kOhm with
-   C1, 600 Ohm with C2) brought it back to 400 kHz and 0.02 dB.
+   C1, 600 Ohm with C2) brought it back to 400 kHz and 0.02 dB. After the NMOS
+   mirror fingers were degenerated the same resistors left the corner at
+   387 kHz, and 700 Ohm and 450 Ohm bring it to 399.6 kHz.
+
+1.10 Degenerated PMOS mirror fingers distort
+   A res_high_po under each PMOS mirror finger cut the noise further, but the
+   class-AB peak current times the resistor used up the fingers' V_SD at
+   slow_cold, and THD at code 31 fell to -34 dBc to -46.5 dBc. Only the NMOS
+   fingers are degenerated (W = 6, L = 6 over 30 um of res_high_po).
 
 2. Output op-amp
 ================
@@ -142,7 +150,7 @@ and its fix. Open entries say so.
 
 4.3 Dynamic range (open)
    The first whole channel gave 46.4 dB to 47.5 dB at tt against 57 dB. The
-   reworked channel gives 57.2 dB at tt and 55.4 dB at fast_hot and code 0;
+   reworked channel gives 58.2 dB at tt and 56.2 dB at fast_hot and code 0;
    the steps between are recorded with the dynamic-range attempts under
    runs/. A
    per-device noise summary at tt and code 0 showed flicker of the conveyors'

@@ -20,12 +20,14 @@ Y_FINGER = (10, 0.5)          # W, L of every M1 to M4 finger
 M1_FINGERS, M2_FINGERS = 4, 8
 M3_FINGERS, M4_FINGERS = 16, 32
 TOP = (PFET, 8, 4, 4)         # top shunt and each top copy: model, W, L, fingers
-BOTTOM = (NFET, 3, 12, 4)     # bottom shunt and each bottom copy
+BOTTOM = (NFET, 6, 6, 4)      # bottom shunt and each bottom copy
+TOP_DEGENERATION = 0          # res_high_po w=0.35 length in each top finger's source, 0 for none
+BOTTOM_DEGENERATION = 30      # the same in each bottom finger's source, about 0.15 V at fast_hot
 P_CASCODE = (8, 0.5)
 N_CASCODE = (2, 0.5)
 LIFT_LENGTH = 75              # res_high_po w=0.35 under the local NMOS cascode bias
 PLIFT_LENGTH = 75             # the same over the local PMOS cascode bias, 0 for vbpc
-FOLLOWER_UNITS = 0.5          # each sensor follower's bias in units of 5 uA
+FOLLOWER_UNITS = 0.25         # each sensor follower's bias in units of 5 uA
 
 
 def device(name, drain, gate, source, body, model, width, length):
@@ -33,6 +35,16 @@ def device(name, drain, gate, source, body, model, width, length):
     perimeter = f"{2 * (width + 0.29):.4g}"
     return (f"{name:<10} {drain:<12} {gate:<12} {source:<12} {body:<5} {model:<28} "
             f"w={width:<4g} l={length:<4g} ad={area:<6} as={area:<6} pd={perimeter:<6} ps={perimeter}")
+
+
+def mirror_finger(lines, name, drain, gate, rail, model, width, length, degeneration):
+    if not degeneration:
+        lines.append(device(name, drain, gate, rail, rail, model, width, length))
+        return
+    source = f"{name[2:]}_source"
+    lines.append(device(name, drain, gate, source, rail, model, width, length))
+    lines.append(f"{'xr' + name[2:]:<10} {source:<12} {rail:<12} {'vss':<12} "
+                 f"sky130_fd_pr__res_high_po w=0.35 l={degeneration}")
 
 
 def fingers(lines, prefix, count, *terminals):
@@ -70,7 +82,8 @@ def netlist():
     add("* Flipped-follower sensors hold the M3 and M4 drains 0.4 V from the rails,")
     add("* so no diode stacks over the X branch.")
     model, width, length, count = TOP
-    fingers(lines, "xmtop", count, "top_in", "top_gate", "vdd", "vdd", model, width, length)
+    for index in range(1, count + 1):
+        mirror_finger(lines, f"xmtop{index}", "top_in", "top_gate", "vdd", model, width, length, TOP_DEGENERATION)
     add(device("xmtopf", "top_gate", pc, "top_in", "vdd", PLVT, *P_CASCODE))
     add(device("xmtopfc", "top_gate", "vbnc", "top_tail", "vss", NLVT, *N_CASCODE))
     add(device("xmtopfs", "top_tail", "vbn", "vss", "vss", NFET, 6 * FOLLOWER_UNITS, 6))
@@ -78,7 +91,11 @@ def netlist():
     add("")
     add("* The mirrors run at low gm/I for noise and need about 0.4 V across them,")
     add("* so their cascodes and followers take local biases lifted by I x R beyond")
-    add("* vbnc's and vbpc's 0.25 V. The followers run half a unit each.")
+    add("* vbnc's and vbpc's 0.25 V. The followers run a quarter unit each.")
+    add("* Each NMOS finger drops about a third of that 0.4 V across a source")
+    add("* resistor, which makes less thermal noise per volt than the kit's NMOS.")
+    add("* The PMOS fingers have none: at slow_cold the class-AB peak then pushed")
+    add("* them out of saturation.")
     add(device("xmlifts", "vbnc_lift", "vbp", "vdd", "vdd", PFET, 24, 6))
     add(device("xmliftd", "vbnc_lift", "vbnc_lift", "lift_r", "vss", NLVT, 4, 0.5))
     add(f"{'xrlift':<10} {'lift_r':<12} {'vss':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={LIFT_LENGTH}")
@@ -87,7 +104,8 @@ def netlist():
         add(f"{'xrplift':<10} {'vdd':<12} {'plift_r':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={PLIFT_LENGTH}")
         add(device("xmplifts", "vbpc_lift", "vbn", "vss", "vss", NFET, 6, 6))
     model, width, length, count = BOTTOM
-    fingers(lines, "xmbot", count, "bottom_in", "bottom_gate", "vss", "vss", model, width, length)
+    for index in range(1, count + 1):
+        mirror_finger(lines, f"xmbot{index}", "bottom_in", "bottom_gate", "vss", model, width, length, BOTTOM_DEGENERATION)
     add(device("xmbotf", "bottom_gate", "vbnc_lift", "bottom_in", "vss", NLVT, *N_CASCODE))
     add(device("xmbotfc", "bottom_gate", "vbpc", "bottom_tail", "vdd", PLVT, *P_CASCODE))
     add(device("xmbotfs", "bottom_tail", "vbp", "vdd", "vdd", PFET, 24 * FOLLOWER_UNITS, 6))
@@ -95,11 +113,11 @@ def netlist():
     title("Z+ output, +I_X")
     model, width, length, count = TOP
     for index in range(1, count + 1):
-        add(device(f"xmzpp{index}", "zp_top", "top_gate", "vdd", "vdd", model, width, length))
+        mirror_finger(lines, f"xmzpp{index}", "zp_top", "top_gate", "vdd", model, width, length, TOP_DEGENERATION)
         add(device(f"xmzppc{index}", "zp", pc, "zp_top", "vdd", PLVT, *P_CASCODE))
     model, width, length, count = BOTTOM
     for index in range(1, count + 1):
-        add(device(f"xmzpn{index}", "zp_bottom", "bottom_gate", "vss", "vss", model, width, length))
+        mirror_finger(lines, f"xmzpn{index}", "zp_bottom", "bottom_gate", "vss", model, width, length, BOTTOM_DEGENERATION)
         add(device(f"xmzpnc{index}", "zp", "vbnc_lift", "zp_bottom", "vss", NLVT, *N_CASCODE))
 
     title("Z- output, -I_X")
@@ -107,22 +125,22 @@ def netlist():
     top_model, top_width, top_length, top_count = TOP
     bottom_model, bottom_width, bottom_length, bottom_count = BOTTOM
     for index in range(1, top_count + 1):
-        add(device(f"xmtrnp{index}", "trn_top", "top_gate", "vdd", "vdd", top_model, top_width, top_length))
+        mirror_finger(lines, f"xmtrnp{index}", "trn_top", "top_gate", "vdd", top_model, top_width, top_length, TOP_DEGENERATION)
         add(device(f"xmtrnpc{index}", "trn_in", pc, "trn_top", "vdd", PLVT, *P_CASCODE))
     for index in range(1, bottom_count + 1):
         add(device(f"xmtrnnc{index}", "trn_in", "vbnc_lift", "trn_mid", "vss", NLVT, *N_CASCODE))
-        add(device(f"xmtrnn{index}", "trn_mid", "trn_in", "vss", "vss", bottom_model, bottom_width, bottom_length))
+        mirror_finger(lines, f"xmtrnn{index}", "trn_mid", "trn_in", "vss", bottom_model, bottom_width, bottom_length, BOTTOM_DEGENERATION)
     for index in range(1, bottom_count + 1):
-        add(device(f"xmtrpn{index}", "trp_bottom", "bottom_gate", "vss", "vss", bottom_model, bottom_width, bottom_length))
+        mirror_finger(lines, f"xmtrpn{index}", "trp_bottom", "bottom_gate", "vss", bottom_model, bottom_width, bottom_length, BOTTOM_DEGENERATION)
         add(device(f"xmtrpnc{index}", "trp_in", "vbnc_lift", "trp_bottom", "vss", NLVT, *N_CASCODE))
     for index in range(1, top_count + 1):
         add(device(f"xmtrppc{index}", "trp_in", pc, "trp_mid", "vdd", PLVT, *P_CASCODE))
-        add(device(f"xmtrpp{index}", "trp_mid", "trp_in", "vdd", "vdd", top_model, top_width, top_length))
+        mirror_finger(lines, f"xmtrpp{index}", "trp_mid", "trp_in", "vdd", top_model, top_width, top_length, TOP_DEGENERATION)
     for index in range(1, bottom_count + 1):
-        add(device(f"xmznn{index}", "zn_bottom", "trn_in", "vss", "vss", bottom_model, bottom_width, bottom_length))
+        mirror_finger(lines, f"xmznn{index}", "zn_bottom", "trn_in", "vss", bottom_model, bottom_width, bottom_length, BOTTOM_DEGENERATION)
         add(device(f"xmznnc{index}", "zn", "vbnc_lift", "zn_bottom", "vss", NLVT, *N_CASCODE))
     for index in range(1, top_count + 1):
-        add(device(f"xmznp{index}", "zn_top", "trp_in", "vdd", "vdd", top_model, top_width, top_length))
+        mirror_finger(lines, f"xmznp{index}", "zn_top", "trp_in", "vdd", top_model, top_width, top_length, TOP_DEGENERATION)
         add(device(f"xmznpc{index}", "zn", pc, "zn_top", "vdd", PLVT, *P_CASCODE))
 
     title("Wire loads")

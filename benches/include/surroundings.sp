@@ -4,7 +4,7 @@
 
 .func bit(word, place) {floor(word/pow(2, place)) - 2*floor(word/pow(2, place + 1))}
 
-* Nominal code: the one that gives 400 kHz at tt (398.6 kHz, channel bench),
+* Nominal code: the one that gives 400 kHz at tt (399.6 kHz, channel bench),
 * and the control register's reset value for both banks.
 .param code  = 13
 .param code1 = {code}

@@ -20,20 +20,20 @@ The table below gives the channel's figures on the schematic: transistors with j
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| -3 dB corner at the nominal code 13 (kHz) | 398.6 | | | 388 to 412 at tt | `channel` |
-| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 50.0 | 54.7 | 45.9 | 40 to 60 | `channel` |
-| THD, worst of codes 0, 16, 31 (dBc) | -54.9 | -50.9 | -50.6 | -46 | `thd` |
-| THD over 5 mismatch samples, worst (dBc) | -54.1 | | | -46 | `thd` |
-| Dynamic range, worst of codes 0, 16, 31 (dB) | 57.2 | 58.9 | **55.4** | 57 | `noise` |
-| Supply current spread over 32 codes (%) | 0.027 | 0.026 | 0.009 | 1 | `supply` |
-| TIA phase margin (deg) | 86.1 | 94.5 | 75.9 | 55 | `tia_loop` |
-| Mid-rail buffer phase margin (deg) | 77.1 | 78.5 | 74.5 | 55 | `vcm_loop` |
+| -3 dB corner at the nominal code 13 (kHz) | 399.6 | | | 388 to 412 at tt | `channel` |
+| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 54.6 | 45.7 | 40 to 60 | `channel` |
+| THD, worst of codes 0, 16, 31 (dBc) | -56.5 | -51.9 | -52.6 | -46 | `thd` |
+| THD over 5 mismatch samples, worst (dBc) | -55.6 | | | -46 | `thd` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.2 | 60.0 | **56.2** | 57 | `noise` |
+| Supply current spread over 32 codes (%) | 0.033 | 0.030 | 0.040 | 1 | `supply` |
+| TIA phase margin (deg) | 86.1 | 94.6 | 75.9 | 55 | `tia_loop` |
+| Mid-rail buffer phase margin (deg) | 70.6 | 77.1 | 69.2 | 55 | `vcm_loop` |
 | Reference follower phase margin (deg) | 81.6 | 86.0 | 77.1 | 55 | `follower_loop` |
-| Start-up from a 10 us ramp to within 1 mV (us) | 42.4 | 46.0 | 38.5 | 50 | `startup` |
-| Power (mW) | 0.712 | | | 0.8 at tt | `power` |
-| Idle vout - vrefo (mV) | 20.2 | 21.5 | 21.4 | 20 (own row) | `power` |
+| Start-up from a 10 us ramp to within 1 mV (us) | 42.4 | 45.9 | 38.0 | 50 | `startup` |
+| Power (mW) | 0.697 | | | 0.8 at tt | `power` |
+| Idle vout - vrefo (mV) | 20.7 | 22.3 | 17.4 | 20 (own row) | `power` |
 
-Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for codes 0 and 16 (55.4 dB and 56.9 dB). The recorded attempt is in `runs/dynamic_range.md`. At the crossings (`make crossings`) start-up takes up to 52.8 us with the passives high, the transimpedance reaches 60.15 kOhm at ss and 125 C, and the Z+ gain falls to 0.962 with the passives low. These stand in the pending list too.
+Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for code 0 (56.2 dB). The two recorded attempts are in `runs/dynamic_range.md`. At the crossings (`make crossings`) THD reaches -42.3 dBc at ss and 125 C with code 31, start-up takes up to 52.2 us with the passives high, and the Z+ gain falls to 0.972 at ff, 1.71 V and -40 C. These stand in the pending list too.
 
 ## 2. Use
 
@@ -62,4 +62,4 @@ Every analog block is one SPICE subcircuit in `cells/`. The sign-off configurati
 | `test_mux` | X return gates, test gates and their decoder |
 | `conveyor`, `filter_core`, `tia_feedback`, `alembic_filter` | wrappers: conveyor with its bank, the biquad core with C1 and C2, the TIA's Rf and Cf, and the channel |
 
-The nominal code, 13 on both banks, gives 398.6 kHz at tt and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+The nominal code, 13 on both banks, gives 399.6 kHz at tt and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.

@@ -23,3 +23,30 @@ Changes, in order, each measured at tt and code 0 unless noted:
 Best figure of this attempt: 55.4 dB at fast_hot and code 0, and 57 dB or more at tt and slow_cold for codes 16 and 31 (see the sign-off table). What limits it now, at fast_hot and code 0: the buffer's follower sinks (about 75 uV each at vout), the Y-branch sink of conveyor 2 (about 80 uV), conveyor 2's top follower bias, the M1 fingers at 2.5 uA, and the bias block's input diode. The kit's NMOS model gives about twice the thermal noise of a long-channel estimate, so every NMOS current source that reaches a filter node or conveyor 2's Z+ output counts.
 
 Tried and dropped: PMOS mirror fingers at W/L = 1 (THD at slow_cold fell to -37 dBc because the shunt left saturation at the class-AB peak), a smaller PMOS lift (THD -40 dBc), longer NMOS fingers on a 0.5 V lift (THD -47 dBc).
+
+## Attempt 2
+
+Starting point: the end of attempt 1, 55.4 dB at fast_hot and code 0 (440 uV at vout). Most of that noise was the thermal noise of current sources, so the changes trade headroom that the kit's NMOS used poorly for resistors, and raise the buffer follower's gm.
+
+| Change | fast_hot, code 0 | fast_hot, code 16 |
+|---|---|---|
+| end of attempt 1 | 55.4 dB | 56.9 dB |
+| NMOS mirror fingers W = 6, L = 6, each over 30 um of res_high_po (about 0.15 V at fast_hot) | 55.9 dB | |
+| mid-rail buffer follower at 22.5 uA on eighteen fingers, five sinks | 56.3 dB | 57.6 dB |
+| phase-lead resistors cut to 700 Ohm and 450 Ohm to restore the corner | 56.1 dB | 57.5 dB |
+| sensor followers at a quarter unit | 56.2 dB | 57.6 dB |
+
+Best figure of this attempt: 56.2 dB at fast_hot and code 0. Codes 16 and 31 at fast_hot and every code at tt and slow_cold pass 57.5 dB (57.6 dB to 62.3 dB). At fast_hot and code 0 the output noise is 405 uV against the 346 uV that 57.5 dB allows. The conveyors' PMOS mirror fingers make the largest share (about 210 uV at vout over both conveyors), followed by the degeneration and bank resistors, the buffer sinks (93 uV), the bias block's input diode (79 uV) and the Y-branch sources.
+
+Tried and dropped:
+
+| Change | Noise at fast_hot, code 0 | Why dropped |
+|---|---|---|
+| PMOS mirror fingers over 16 um of res_high_po, NMOS as kept | 56.4 dB | THD -46.5 dBc at slow_cold and code 31 |
+| PMOS fingers over 24 um, NMOS over 40 um | 56.8 dB | THD -33.6 dBc at slow_cold and code 31, -45.2 dBc at fast_hot and code 0 |
+| PMOS fingers over 16 um alone | 55.9 dB | THD -44.2 dBc at slow_cold and code 31 |
+| NMOS fingers over 55 um | 55.5 dB | the fingers leave saturation at fast_hot and the noise rises |
+| NMOS fingers W = 12, L = 6 over 50 um | 55.6 dB | as above |
+| vbn decoupling twenty times larger | 55.6 dB | little gain, and start-up has 2 us left |
+
+With the NMOS fingers degenerated, the earlier phase-lead resistors left the corner at 387 kHz at tt, so they were cut. The sensor followers at a quarter unit raise the Y-to-X error at fast_hot from 7.2 % to 9.2 %, a row that was already open.
