@@ -27,9 +27,7 @@ xfb    vss vout tin                                                     tia_feed
 xfollow vdd vss vref follow follow vbn vbp                              opamp
 xriso   follow vrefo vss sky130_fd_pr__res_high_po w=1 l=1.9
 
-cw_tin  tin   vss 40f   $ conveyor 2 Z+ to the TIA
 cw_vout vout  vss 150f  $ TIA to the output pin
-cw_vref vref  vss 80f   $ buffer to both op-amps
 cw_fol  follow vss 20f
 cw_refo vrefo vss 150f  $ follower to its pin
 

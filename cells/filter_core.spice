@@ -113,5 +113,7 @@ cw_bias vbn  vss 60f    $ bias lines along the core
 cw_biap vbp  vss 60f
 cw_bnc  vbnc vss 60f
 cw_bpc  vbpc vss 60f
+cw_tin  tin  vss 40f    $ conveyor 2 Z+ to the TIA
+cw_vref vref vss 80f    $ buffer to both op-amps
 
 .ends filter_core
