@@ -42,7 +42,10 @@ xdrive4  level4   0 0 vdd_tb vdd_tb b4 sky130_fd_sc_hd__inv_1
 * Device under test
 * ==============================================================================
 
-xdut     vdd_dut  0 y x zp zn b0 b1 b2 b3 b4 vbn vbp vbnc vbpc conveyor
+xdut     vdd_dut  0 y xbank zp zn b0 b1 b2 b3 b4 vbn vbp vbnc vbpc conveyor
+
+* Bank 2's sixth R_min unit, as in the filter core. Bank 1 ends at xbank.
+xrmin6   xbank    x        0        sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * Y source behind 1 kOhm
 vy       ysrc     0        {vcm_start} ac 0
@@ -96,13 +99,16 @@ repeat 32
   alter vlevel4 dc = $&level4
   ac lin 1 1k 1k
   let rpin = real(-v(x)/i(vsense))
+  let rbank1 = real(-v(xbank)/i(vsense))
   set rpin = $&rpin
+  set rbank1 = $&rbank1
   setplot const
   if $rpin <= previous
     let monotonic = 0
   end
   if code = 0
     let r0 = $rpin
+    let bank1_r0 = $rbank1
   end
   let previous = $rpin
   let code = code + 1
@@ -111,7 +117,9 @@ let r31 = previous
 let lsb = (r31 - r0)/31
 let r0_k  = r0/1000
 let r31_k = r31/1000
+let bank1_r0_k = bank1_r0/1000
 echo "r0_kohm = $&r0_k"
+echo "bank1_r0_kohm = $&bank1_r0_k"
 echo "r31_kohm = $&r31_k"
 echo "lsb_ohm = $&lsb"
 echo "monotonic = $&monotonic"
@@ -141,7 +149,7 @@ repeat 3
     let s3 = real(abs(v(xdut.xbank.seg3) - v(xdut.xbank.seg2))/current)
     let s2 = real(abs(v(xdut.xbank.seg2) - v(xdut.xbank.seg1))/current)
     let s1 = real(abs(v(xdut.xbank.seg1) - v(xdut.xbank.seg0))/current)
-    let s0 = real(abs(v(xdut.xbank.seg0) - v(x))/current)
+    let s0 = real(abs(v(xdut.xbank.seg0) - v(xbank))/current)
     set s4_$state = $&s4
     set s3_$state = $&s3
     set s2_$state = $&s2

@@ -100,18 +100,18 @@ xmtopfs    top_tail     vbn          vss          vss   sky130_fd_pr__nfet_01v8 
 * them out of saturation.
 xmlifts    vbnc_lift    vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=24   l=6    ad=6.96   as=6.96   pd=48.58  ps=48.58
 xmliftd    vbnc_lift    vbnc_lift    lift_r       vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xrlift     lift_r       vss          vss          sky130_fd_pr__res_high_po w=0.35 l=75
+xrlift     lift_r       vss          vss          sky130_fd_pr__res_high_po w=0.5 l=112.2
 xmpliftd   vbpc_lift    vbpc_lift    plift_r      vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
-xrplift    vdd          plift_r      vss          sky130_fd_pr__res_high_po w=0.35 l=75
+xrplift    vdd          plift_r      vss          sky130_fd_pr__res_high_po w=0.5 l=112.2
 xmplifts   vbpc_lift    vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
 xmbot1     bottom_in    bottom_gate  bot1_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrbot1     bot1_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrbot1     bot1_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmbot2     bottom_in    bottom_gate  bot2_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrbot2     bot2_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrbot2     bot2_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmbot3     bottom_in    bottom_gate  bot3_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrbot3     bot3_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrbot3     bot3_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmbot4     bottom_in    bottom_gate  bot4_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrbot4     bot4_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrbot4     bot4_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmbotf     bottom_gate  vbnc_lift    bottom_in    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmbotfc    bottom_gate  vbpc         bottom_tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmbotfs    bottom_tail  vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -128,16 +128,16 @@ xmzppc3    zp           vbpc_lift    zp_top       vdd   sky130_fd_pr__pfet_01v8_
 xmzpp4     zp_top       top_gate     vdd          vdd   sky130_fd_pr__pfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmzppc4    zp           vbpc_lift    zp_top       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmzpn1     zp_bottom    bottom_gate  zpn1_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrzpn1     zpn1_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrzpn1     zpn1_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmzpnc1    zp           vbnc_lift    zp_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmzpn2     zp_bottom    bottom_gate  zpn2_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrzpn2     zpn2_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrzpn2     zpn2_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmzpnc2    zp           vbnc_lift    zp_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmzpn3     zp_bottom    bottom_gate  zpn3_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrzpn3     zpn3_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrzpn3     zpn3_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmzpnc3    zp           vbnc_lift    zp_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmzpn4     zp_bottom    bottom_gate  zpn4_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrzpn4     zpn4_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrzpn4     zpn4_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmzpnc4    zp           vbnc_lift    zp_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
@@ -154,27 +154,27 @@ xmtrnp4    trn_top      top_gate     vdd          vdd   sky130_fd_pr__pfet_01v8 
 xmtrnpc4   trn_in       vbpc_lift    trn_top      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmtrnnc1   trn_in       vbnc_lift    trn_mid      vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrnn1    trn_mid      trn_in       trnn1_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrnn1    trnn1_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrnn1    trnn1_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrnnc2   trn_in       vbnc_lift    trn_mid      vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrnn2    trn_mid      trn_in       trnn2_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrnn2    trnn2_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrnn2    trnn2_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrnnc3   trn_in       vbnc_lift    trn_mid      vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrnn3    trn_mid      trn_in       trnn3_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrnn3    trnn3_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrnn3    trnn3_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrnnc4   trn_in       vbnc_lift    trn_mid      vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrnn4    trn_mid      trn_in       trnn4_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrnn4    trnn4_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrnn4    trnn4_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrpn1    trp_bottom   bottom_gate  trpn1_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrpn1    trpn1_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrpn1    trpn1_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrpnc1   trp_in       vbnc_lift    trp_bottom   vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrpn2    trp_bottom   bottom_gate  trpn2_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrpn2    trpn2_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrpn2    trpn2_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrpnc2   trp_in       vbnc_lift    trp_bottom   vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrpn3    trp_bottom   bottom_gate  trpn3_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrpn3    trpn3_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrpn3    trpn3_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrpnc3   trp_in       vbnc_lift    trp_bottom   vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrpn4    trp_bottom   bottom_gate  trpn4_source vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrtrpn4    trpn4_source vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrtrpn4    trpn4_source vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmtrpnc4   trp_in       vbnc_lift    trp_bottom   vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmtrppc1   trp_in       vbpc_lift    trp_mid      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmtrpp1    trp_mid      trp_in       vdd          vdd   sky130_fd_pr__pfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -185,16 +185,16 @@ xmtrpp3    trp_mid      trp_in       vdd          vdd   sky130_fd_pr__pfet_01v8 
 xmtrppc4   trp_in       vbpc_lift    trp_mid      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmtrpp4    trp_mid      trp_in       vdd          vdd   sky130_fd_pr__pfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmznn1     zn_bottom    trn_in       znn1_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrznn1     znn1_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrznn1     znn1_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmznnc1    zn           vbnc_lift    zn_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmznn2     zn_bottom    trn_in       znn2_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrznn2     znn2_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrznn2     znn2_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmznnc2    zn           vbnc_lift    zn_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmznn3     zn_bottom    trn_in       znn3_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrznn3     znn3_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrznn3     znn3_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmznnc3    zn           vbnc_lift    zn_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmznn4     zn_bottom    trn_in       znn4_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrznn4     znn4_source  vss          vss          sky130_fd_pr__res_high_po w=0.35 l=30
+xrznn4     znn4_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmznnc4    zn           vbnc_lift    zn_bottom    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmznp1     zn_top       trp_in       vdd          vdd   sky130_fd_pr__pfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmznpc1    zn           vbpc_lift    zn_top       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58

@@ -8,40 +8,40 @@
 * Fixed part
 * ==============================================================================
 
-* R_min, six units in series
-xrmin1     xi           rmin1        vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrmin2     rmin1        rmin2        vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrmin3     rmin2        rmin3        vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrmin4     rmin3        rmin4        vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrmin5     rmin4        rmin5        vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrmin6     rmin5        seg4         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+* R_min, five units in series. Conveyor 2 adds a sixth outside the bank, so
+* bank 1 alone reaches down to Q = 0.707 with no source capacitance.
+xrmin1     xi           rmin1        vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrmin2     rmin1        rmin2        vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrmin3     rmin2        rmin3        vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrmin4     rmin3        rmin4        vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrmin5     rmin4        seg4         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * ==============================================================================
 * Switched segments
 * ==============================================================================
 
 * Segment 4, four units in series
-xrseg4_1   seg4         seg4_1       vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg4_2   seg4_1       seg4_2       vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg4_3   seg4_2       seg4_3       vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg4_4   seg4_3       seg3         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+xrseg4_1   seg4         seg4_1       vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg4_2   seg4_1       seg4_2       vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg4_3   seg4_2       seg4_3       vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg4_4   seg4_3       seg3         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * Segment 3, two units in series
-xrseg3_1   seg3         seg3_1       vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg3_2   seg3_1       seg2         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+xrseg3_1   seg3         seg3_1       vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg3_2   seg3_1       seg2         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * Segment 2, one unit
-xrseg2_1   seg2         seg1         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+xrseg2_1   seg2         seg1         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * Segment 1, two units in parallel
-xrseg1_1   seg1         seg0         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg1_2   seg1         seg0         vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+xrseg1_1   seg1         seg0         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg1_2   seg1         seg0         vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * Segment 0, four units in parallel
-xrseg0_1   seg0         x            vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg0_2   seg0         x            vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg0_3   seg0         x            vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
-xrseg0_4   seg0         x            vss          sky130_fd_pr__res_high_po w=1.41 l=2.56
+xrseg0_1   seg0         x            vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg0_2   seg0         x            vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg0_3   seg0         x            vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
+xrseg0_4   seg0         x            vss          sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 * ==============================================================================
 * Bypass gates

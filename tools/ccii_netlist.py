@@ -21,12 +21,13 @@ M1_FINGERS, M2_FINGERS = 4, 8
 M3_FINGERS, M4_FINGERS = 16, 32
 TOP = (PFET, 8, 4, 4)         # top shunt and each top copy: model, W, L, fingers
 BOTTOM = (NFET, 6, 6, 4)      # bottom shunt and each bottom copy
-TOP_DEGENERATION = 0          # res_high_po w=0.35 length in each top finger's source, 0 for none
-BOTTOM_DEGENERATION = 30      # the same in each bottom finger's source, about 0.15 V at fast_hot
+RES_WIDTH = 0.5               # every poly resistor, off the kit's fixed widths so it keeps its noise
+TOP_DEGENERATION = 0          # res_high_po length in each top finger's source, 0 for none
+BOTTOM_DEGENERATION = 45.1    # the same in each bottom finger's source, about 0.15 V at fast_hot
 P_CASCODE = (8, 0.5)
 N_CASCODE = (2, 0.5)
-LIFT_LENGTH = 75              # res_high_po w=0.35 under the local NMOS cascode bias
-PLIFT_LENGTH = 75             # the same over the local PMOS cascode bias, 0 for vbpc
+LIFT_LENGTH = 112.2           # res_high_po under the local NMOS cascode bias
+PLIFT_LENGTH = 112.2          # the same over the local PMOS cascode bias, 0 for vbpc
 FOLLOWER_UNITS = 0.25         # each sensor follower's bias in units of 5 uA
 
 
@@ -44,7 +45,7 @@ def mirror_finger(lines, name, drain, gate, rail, model, width, length, degenera
     source = f"{name[2:]}_source"
     lines.append(device(name, drain, gate, source, rail, model, width, length))
     lines.append(f"{'xr' + name[2:]:<10} {source:<12} {rail:<12} {'vss':<12} "
-                 f"sky130_fd_pr__res_high_po w=0.35 l={degeneration}")
+                 f"sky130_fd_pr__res_high_po w={RES_WIDTH} l={degeneration}")
 
 
 def fingers(lines, prefix, count, *terminals):
@@ -98,10 +99,10 @@ def netlist():
     add("* them out of saturation.")
     add(device("xmlifts", "vbnc_lift", "vbp", "vdd", "vdd", PFET, 24, 6))
     add(device("xmliftd", "vbnc_lift", "vbnc_lift", "lift_r", "vss", NLVT, 4, 0.5))
-    add(f"{'xrlift':<10} {'lift_r':<12} {'vss':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={LIFT_LENGTH}")
+    add(f"{'xrlift':<10} {'lift_r':<12} {'vss':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w={RES_WIDTH} l={LIFT_LENGTH}")
     if PLIFT_LENGTH:
         add(device("xmpliftd", "vbpc_lift", "vbpc_lift", "plift_r", "vdd", PLVT, 16, 0.5))
-        add(f"{'xrplift':<10} {'vdd':<12} {'plift_r':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w=0.35 l={PLIFT_LENGTH}")
+        add(f"{'xrplift':<10} {'vdd':<12} {'plift_r':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w={RES_WIDTH} l={PLIFT_LENGTH}")
         add(device("xmplifts", "vbpc_lift", "vbn", "vss", "vss", NFET, 6, 6))
     model, width, length, count = BOTTOM
     for index in range(1, count + 1):
