@@ -205,16 +205,4 @@ xmznpc3    zn           vbpc_lift    zn_top       vdd   sky130_fd_pr__pfet_01v8_
 xmznp4     zn_top       trp_in       vdd          vdd   sky130_fd_pr__pfet_01v8      w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmznpc4    zn           vbpc_lift    zn_top       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_y            y            vss  20f
-cw_xi           xi           vss  25f
-cw_zp           zp           vss  20f
-cw_zn           zn           vss  20f
-cw_gate_n       gate_n       vss  10f
-cw_gate_p       gate_p       vss  15f
-cw_top_gate     top_gate     vss  10f
-cw_bottom_gate  bottom_gate  vss  10f
-
 .ends ccii

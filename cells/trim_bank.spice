@@ -136,16 +136,4 @@ xinvoff3  on3  vss vss vdd vdd  off3  sky130_fd_sc_hd__inv_1
 xinvon4  b4  vss vss vdd vdd  on4  sky130_fd_sc_hd__inv_1
 xinvoff4  on4  vss vss vdd vdd  off4  sky130_fd_sc_hd__inv_1
 
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-cw_xi          xi           vss  10f
-cw_seg4        seg4         vss  5f
-cw_seg3        seg3         vss  5f
-cw_seg2        seg2         vss  5f
-cw_seg1        seg1         vss  5f
-cw_seg0        seg0         vss  5f
-cw_x           x            vss  15f
-
 .ends trim_bank

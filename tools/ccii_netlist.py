@@ -144,10 +144,6 @@ def netlist():
         mirror_finger(lines, f"xmznp{index}", "zn_top", "trp_in", "vdd", top_model, top_width, top_length, TOP_DEGENERATION)
         add(device(f"xmznpc{index}", "zn", pc, "zn_top", "vdd", PLVT, *P_CASCODE))
 
-    title("Wire loads")
-    for net, load in [("y", "20f"), ("xi", "25f"), ("zp", "20f"), ("zn", "20f"), ("gate_n", "10f"),
-                      ("gate_p", "15f"), ("top_gate", "10f"), ("bottom_gate", "10f")]:
-        add(f"cw_{net:<12} {net:<12} vss  {load}")
     add("")
     add(".ends ccii")
     return "\n".join(lines) + "\n"
