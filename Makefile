@@ -5,8 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/alembic.toml
 CORNER  ?= tt
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii crossings test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach test pytest signoff clean
 
 all: test
 
@@ -27,17 +30,28 @@ crossings:
 	-signoff sim crossings/alembic_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings
 	$(PYTHON) tools/record_crossings.py build/crossings runs/crossings.md
 
+# Outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source
+reach:
+	-signoff sim crossings/alembic_reach.toml reach --samples 0 --out build/reach
+	$(PYTHON) tools/record_crossings.py build/reach runs/bank_reach.md reach
+
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/alembic.toml
+# Every configuration in signoff/, the drawn cells first
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Drawn cells from their Magic scripts, into build/layout
+layout:
+	for cell in $(DRAWN); do $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
+	    test -s build/layout/$$cell.gds || exit 1; done
 
 ccii:
 	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice

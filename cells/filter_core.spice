@@ -25,12 +25,13 @@ xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Node A is iin. Conveyor 1 damps node A from Z- and integrates onto node B
 * from Z+. Conveyor 2 feeds node A back from Z- and drives the TIA from Z+.
 
-xcv1   vdd vss iin x1 nb  iin code1_0 code1_1 code1_2 code1_3 code1_4 vbn vbp vbnc vbpc conveyor
+xcv1   vdd vss iin x1_bank nb  iin code1_0 code1_1 code1_2 code1_3 code1_4 vbn vbp vbnc vbpc conveyor
 xcv2   vdd vss nb  x2_bank tin iin code2_0 code2_1 code2_2 code2_3 code2_4 vbn vbp vbnc vbpc conveyor
 
-* Bank 2's sixth R_min unit. Bank 1 has five, so its floor lies one unit
-* lower and reaches Q = 0.707 with no source capacitance when the
-* passives are high, while bank 2 keeps the corner's reach.
+* The rest of R_min, outside the banks. Bank 2 takes a sixth unit for the
+* corner's reach. Bank 1 takes 815 Ohm, which centres its Q range between
+* 5 pF of source with the passives high and none with them low.
+xrmin1_6 x1_bank x1 vss sky130_fd_pr__res_high_po w=1.77 l=3.3
 xrmin2_6 x2_bank x2 vss sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 xmux   vdd vss iin nb x1 x2 vcm atf ats test tsel0 tsel1 tsel2          test_mux

@@ -29,3 +29,27 @@ def test_record_fails_on_garbled_table(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "table.md").write_text("ngspice: error\n")
     assert record_crossings.main(str(tmp_path), str(tmp_path / "crossings.md")) == 1
+
+
+def test_reach_lists_every_point(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| q | at most 0.707 |\n")
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "q_low,tt csource=0,0.58,,schematic\n"
+        "q_low,tt csource=5p,0.62,,schematic\n"
+        "q_high,tt csource=0,0.85,,schematic\n")
+    output = tmp_path / "reach.md"
+    assert record_crossings.main(str(tmp_path), str(output), "reach") == 0
+    text = output.read_text()
+    assert text.startswith("# Trim reach")
+    assert "| Where | q_low | q_high |" in text
+    assert "| tt csource=0 | 0.58 | 0.85 |" in text
+    assert "| tt csource=5p | 0.62 |  |" in text
+
+
+def test_reach_fails_without_values(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| q | at most 0.707 |\n")
+    assert record_crossings.main(str(tmp_path), str(tmp_path / "reach.md"), "reach") == 1
+    assert not (tmp_path / "reach.md").exists()

@@ -15,6 +15,7 @@
 .param fin   = 20k
 .param vstart = {vdd}
 .param ramp   = 10u
+.param csource = 5p
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -40,7 +41,7 @@ cbias   ibias  0      1p
 
 isignal 0      iin    dc 0 ac 1 sin(0 {amp} {fin})
 rsource iin    0      10meg
-csource iin    0      5p
+csource iin    0      {csource}
 
 * ------------------------------------------------------------------------------
 * Code, test and select pins
