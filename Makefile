@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift test pytest signoff clean
 
 all: test
 
@@ -34,6 +34,17 @@ crossings:
 reach:
 	-signoff sim crossings/alembic_reach.toml reach --samples 0 --out build/reach
 	$(PYTHON) tools/record_crossings.py build/reach runs/bank_reach.md reach
+
+# Outside CI: the corner's drift with the code held, at 1.8 V
+drift:
+	mkdir -p build/drift
+	signoff sim crossings/alembic_reach.toml channel --corner tt --at temp=-40,27,125 \
+	    --samples 0 --out build/drift/tt > build/drift/run.log
+	signoff sim crossings/alembic_reach.toml channel --corner ss_passives_high --at code=0 \
+	    --at temp=-40,27,125 --samples 0 --out build/drift/ss >> build/drift/run.log
+	signoff sim crossings/alembic_reach.toml channel --corner ff_passives_low --at code=31 \
+	    --at temp=-40,27,125 --samples 0 --out build/drift/ff >> build/drift/run.log
+	$(PYTHON) tools/record_drift.py build/drift/run.log runs/drift.md
 
 # ------------------------------------------------------------------------------
 # What CI runs
