@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift views test pytest signoff clean
 
 all: test
 
@@ -66,6 +66,10 @@ layout:
 
 ccii:
 	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice
+
+# Layout pictures for the datasheet, committed under doc/
+views: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_view.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build
