@@ -24,19 +24,19 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the crossings that the ranges allow, recorded failures and all
-CROSSING_BENCHES := channel thd noise tia_loop vcm_loop follower_loop startup ccii trim_bank bias test_mux opamp
+CROSSING_BENCHES := channel thd noise tia_loop vcm_loop follower_loop startup ccii zstep trim_bank bias test_mux opamp
 
-crossings:
+crossings: layout
 	-signoff sim crossings/alembic_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings
 	$(PYTHON) tools/record_crossings.py build/crossings runs/crossings.md
 
 # Outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source
-reach:
+reach: layout
 	-signoff sim crossings/alembic_reach.toml reach --samples 0 --out build/reach
 	$(PYTHON) tools/record_crossings.py build/reach runs/bank_reach.md reach
 
 # Outside CI: the corner's drift with the code held, at 1.8 V
-drift:
+drift: layout
 	mkdir -p build/drift
 	signoff sim crossings/alembic_reach.toml channel --corner tt --at temp=-40,27,125 \
 	    --samples 0 --out build/drift/tt > build/drift/run.log
