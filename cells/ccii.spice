@@ -92,15 +92,39 @@ xmtopfc    top_gate     vbnc         top_tail     vss   sky130_fd_pr__nfet_01v8_
 xmtopfs    top_tail     vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=1.5  l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * The mirrors run at low gm/I for noise and need about 0.4 V across them,
-* so their cascodes and followers take local biases lifted by I x R beyond
-* vbnc's and vbpc's 0.25 V. The followers run a quarter unit each.
+* so their cascodes and followers take local biases lifted beyond vbnc's
+* and vbpc's 0.25 V. The followers run a quarter unit each.
 * Each NMOS finger drops about a third of that 0.4 V across a source
 * resistor, which makes less thermal noise per volt than the kit's NMOS.
 * The PMOS fingers have none: at slow_cold the class-AB peak then pushed
 * them out of saturation.
+
+* bottom_in sits at 4/15 of vdd, one V_GS step below vbnc_lift. The
+* window falls with heat, so an I x R lift on the PTAT current left M4
+* 60 mV at ss and 125 C. The supply share holds 0.46 V to 0.53 V at every
+* corner and rises with the window at 1.89 V. xmliftk returns the diode's
+* current, so the tap carries no I x R of its own.
 xmlifts    vbnc_lift    vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=24   l=6    ad=6.96   as=6.96   pd=48.58  ps=48.58
 xmliftd    vbnc_lift    vbnc_lift    lift_r       vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xrlift     lift_r       vss          vss          sky130_fd_pr__res_high_po w=0.5 l=112.2
+xmliftk    lift_r       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrlift1    vdd          lift_t1      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift2    lift_t1      lift_t2      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift3    lift_t2      lift_t3      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift4    lift_t3      lift_t4      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift5    lift_t4      lift_t5      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift6    lift_t5      lift_t6      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift7    lift_t6      lift_t7      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift8    lift_t7      lift_t8      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift9    lift_t8      lift_t9      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift10   lift_t9      lift_t10     vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift11   lift_t10     lift_r       vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift12   lift_r       lift_b1      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift13   lift_b1      lift_b2      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift14   lift_b2      lift_b3      vss          sky130_fd_pr__res_high_po w=0.5 l=40
+xrlift15   lift_b3      vss          vss          sky130_fd_pr__res_high_po w=0.5 l=40
+
+* The PMOS side keeps its I x R lift, because at slow_cold the top fingers
+* need all of its 0.37 V, and at slow_hot it still leaves M3 0.15 V.
 xmpliftd   vbpc_lift    vbpc_lift    plift_r      vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
 xrplift    vdd          plift_r      vss          sky130_fd_pr__res_high_po w=0.5 l=112.2
 xmplifts   vbpc_lift    vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58

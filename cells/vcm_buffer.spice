@@ -46,8 +46,13 @@ xru16  ru15  vss   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 * ------------------------------------------------------------
 * The follower gates draw no current, so the long leg adds no offset. With the
 * MIM it holds the stack's thermal noise to a few nV/rtHz at 100 kHz.
+* A quarter of the MIM returns to vdd: vg ends the supply ramp within a few
+* mV of its 0.25 x vdd, where a MIM to vss alone starts from 0 V and left
+* 52 us of start-up at ss and 125 C. The DC share of vdd on lift is about
+* 0.34, so the quarter keeps vg's supply gain above the corner below DC's.
 xrfilt lift  vg    vss sky130_fd_pr__res_high_po w=0.35 l=199
-xcfilt vg    vss   sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xcfilt vg    vss   sky130_fd_pr__cap_mim_m3_1 w=112 l=84
+xcfiltd vg   vdd   sky130_fd_pr__cap_mim_m3_1 w=56  l=56
 
 * ------------------------------------------------------------
 * Reference output

@@ -26,8 +26,9 @@ TOP_DEGENERATION = 0          # res_high_po length in each top finger's source, 
 BOTTOM_DEGENERATION = 45.1    # the same in each bottom finger's source, about 0.15 V at fast_hot
 P_CASCODE = (8, 0.5)
 N_CASCODE = (2, 0.5)
-LIFT_LENGTH = 112.2           # res_high_po under the local NMOS cascode bias
-PLIFT_LENGTH = 112.2          # the same over the local PMOS cascode bias, 0 for vbpc
+LIFT_UNIT = 40                # res_high_po length of each vdd divider unit under vbnc_lift
+LIFT_UNITS = (11, 4)          # divider units above and below the tap
+PLIFT_LENGTH = 112.2          # res_high_po over the local PMOS cascode bias, 0 for vbpc
 FOLLOWER_UNITS = 0.25         # each sensor follower's bias in units of 5 uA
 
 
@@ -91,15 +92,33 @@ def netlist():
 
     add("")
     add("* The mirrors run at low gm/I for noise and need about 0.4 V across them,")
-    add("* so their cascodes and followers take local biases lifted by I x R beyond")
-    add("* vbnc's and vbpc's 0.25 V. The followers run a quarter unit each.")
+    add("* so their cascodes and followers take local biases lifted beyond vbnc's")
+    add("* and vbpc's 0.25 V. The followers run a quarter unit each.")
     add("* Each NMOS finger drops about a third of that 0.4 V across a source")
     add("* resistor, which makes less thermal noise per volt than the kit's NMOS.")
     add("* The PMOS fingers have none: at slow_cold the class-AB peak then pushed")
     add("* them out of saturation.")
+
+    add("")
+    add("* bottom_in sits at 4/15 of vdd, one V_GS step below vbnc_lift. The")
+    add("* window falls with heat, so an I x R lift on the PTAT current left M4")
+    add("* 60 mV at ss and 125 C. The supply share holds 0.46 V to 0.53 V at every")
+    add("* corner and rises with the window at 1.89 V. xmliftk returns the diode's")
+    add("* current, so the tap carries no I x R of its own.")
     add(device("xmlifts", "vbnc_lift", "vbp", "vdd", "vdd", PFET, 24, 6))
     add(device("xmliftd", "vbnc_lift", "vbnc_lift", "lift_r", "vss", NLVT, 4, 0.5))
-    add(f"{'xrlift':<10} {'lift_r':<12} {'vss':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w={RES_WIDTH} l={LIFT_LENGTH}")
+    add(device("xmliftk", "lift_r", "vbn", "vss", "vss", NFET, 6, 6))
+    above, below = LIFT_UNITS
+    taps = ["vdd"] + [f"lift_t{index}" for index in range(1, above)] + ["lift_r"] \
+        + [f"lift_b{index}" for index in range(1, below)] + ["vss"]
+    for index in range(above + below):
+        name = f"xrlift{index + 1}"
+        add(f"{name:<10} {taps[index]:<12} {taps[index + 1]:<12} {'vss':<12} "
+            f"sky130_fd_pr__res_high_po w={RES_WIDTH} l={LIFT_UNIT}")
+
+    add("")
+    add("* The PMOS side keeps its I x R lift, because at slow_cold the top fingers")
+    add("* need all of its 0.37 V, and at slow_hot it still leaves M3 0.15 V.")
     if PLIFT_LENGTH:
         add(device("xmpliftd", "vbpc_lift", "vbpc_lift", "plift_r", "vdd", PLVT, 16, 0.5))
         add(f"{'xrplift':<10} {'vdd':<12} {'plift_r':<12} {'vss':<12} {'sky130_fd_pr__res_high_po'} w={RES_WIDTH} l={PLIFT_LENGTH}")
