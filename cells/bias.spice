@@ -17,10 +17,13 @@ xsink2  sink  vbn   vss   vss sky130_fd_pr__nfet_01v8     w=6 l=6   ad=1.74 as=1
 * Stacking units for more area at this current breaks the copy ratio by
 * 6 % to 13 % over the corners, so the diode stays two parallel units and
 * the capacitor cuts only its white noise. A series resistor would add
-* its own kT/C at the same settling time. The capacitor is no larger
-* because ibias must charge it during the ramp, and at slow_cold twice
-* this value leaves vbn 0.25 V low when the ramp ends.
+* its own kT/C at the same settling time. Half this capacitance put the
+* diode's corner near 120 kHz, and vbn's white noise above it was 7 % of
+* the output noise between 400 kHz and 1 MHz at ff and 125 C. At slow_cold
+* the pair leaves vbn 0.25 V low when the ramp ends; it settles before the
+* buffer's reference filter does.
 xcvbn1  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+xcvbn2  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
 * the cascode line carries no DC current, so it takes the pin voltage through a filter
 xrfilter ibias vbnc vss sky130_fd_pr__res_high_po w=0.35 l=54

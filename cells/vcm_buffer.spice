@@ -40,6 +40,9 @@ xru13  ru12  ctap  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru14  ctap  ru14  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru15  ru14  ru15  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru16  ru15  vss   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+* The cascode tap sees 50 kOhm of the stack; 10 pF keeps the stack's noise
+* off the followers' cascodes above about 300 kHz.
+xcctap ctap  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ------------------------------------------------------------
 * Reference filter

@@ -50,3 +50,24 @@ Tried and dropped:
 | vbn decoupling twenty times larger | 55.6 dB | little gain, and start-up has 2 us left |
 
 With the NMOS fingers degenerated, the earlier phase-lead resistors left the corner at 387 kHz at tt, so they were cut. The sensor followers at a quarter unit raise the Y-to-X error at fast_hot from 7.2 % to 9.2 %, a row that was already open.
+
+## Attempt 3
+
+Starting point: the channel with the drawn ccii and trim_bank (extracted, capacitance only), the NMOS sensor lift on its vdd divider and the buffer's reference filter partly returned to vdd: 56.03 dB at fast_hot and code 0, 407 uV rms at vout (`signoff sim signoff/alembic.toml noise --corner fast_hot --at code=0`).
+
+Analysis. `tools/noise_contributors.py --corner fast_hot --code 0` runs `benches/noise_contributors.sp` (one `.noise` summary over 10 Hz to 1 MHz) and ranks every source; the extracted ccii devices were grouped by their gate, drain and source nets. The same deck was also run over 10 Hz to 400 kHz and over 400 kHz to 1 MHz. Three facts came out:
+
+- The output density is not low-pass: 343 nV/rtHz at 100 kHz, 413 nV/rtHz at 400 kHz, a peak of 440 nV/rtHz near 600 kHz and 364 nV/rtHz at 1 MHz. 63 % of the integrated power lies between 400 kHz and 1 MHz. Conveyor 2's Z+ feeds the TIA directly, so a voltage noise at its X terminal or on vcm reaches vout through R_f / R_X2 (about 6 at code 0) without the biquad's roll-off.
+- Below 400 kHz the conveyors' mirror fingers lead: the PMOS fingers at W/L = 8/4 (four groups, 9 % each), the degenerated NMOS fingers (6 % a group) and their source resistors (12 %), the Y-branch sink of conveyor 2 (6.7 %).
+- Between 400 kHz and 1 MHz the voltage-like sources lead: the buffer's follower sinks (7.3 %), the bias block's input diode on vbn (6.9 %), the M1 fingers (6.7 %), the top mirror's input fingers (6.3 %), the degeneration resistors (6.1 %), the buffer's divider stack (4.8 %, through the unfiltered cascode tap) and conveyor 2's bank (4.0 %).
+
+| Change | fast_hot, code 0 | fast_hot, code 16 |
+|---|---|---|
+| start of attempt 3 (drawn ccii and trim_bank) | 56.03 dB | |
+| 10 pF on the buffer's cascode tap ctap (50 kOhm of stack behind it) | 56.16 dB (401 uV) | |
+| vbn decoupling doubled to two 126 um MIMs | 56.17 dB (401 uV) | |
+| both | 56.32 dB (394 uV) | 57.67 dB |
+
+Start-up with both stays at 36.0 us at slow_cold (`signoff sim signoff/alembic.toml startup`), since the buffer's reference filter now starts near its final value.
+
+Best figure of the three attempts: 56.32 dB at fast_hot and code 0. The row stays open. Reaching 57 dB needs 14 % less noise power at that point, which the schematic blocks cannot give: after this attempt the buffer and the bias block together make about 14 % of the power and the conveyors 80 %. What remains is in the drawn ccii: the PMOS mirror fingers without degeneration (attempt 2's 16 um source resistors gave +0.2 dB but left THD at slow_cold 0.5 dB inside its limit, before the NMOS lift was re-centred), and conveyor 2's X-terminal voltage noise, which the TIA sees unfiltered above the corner. Neither was changed here, because either change redraws the ccii layout and moves the bank's reach and the drift figures.
