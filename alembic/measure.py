@@ -133,3 +133,15 @@ def dynamic_range_db(full_scale_peak, transimpedance, noise_rms):
         raise MeasureError("zero transimpedance")
     signal_rms = full_scale_peak * abs(transimpedance) / math.sqrt(2.0)
     return 20.0 * math.log10(signal_rms / noise_rms)
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def thermal_ratio(density, resistance, temperature_c):
+    """Measured noise power density against 4kTR at the given temperature."""
+    if resistance <= 0:
+        raise MeasureError("resistance must be positive")
+    if temperature_c <= -273.15:
+        raise MeasureError("temperature below absolute zero")
+    return density ** 2 / (4.0 * BOLTZMANN * (temperature_c + 273.15) * resistance)

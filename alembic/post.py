@@ -68,6 +68,22 @@ def range_figure(arguments):
     print(f"dr_db = {value:.2f}")
 
 
+def thermal_figure(arguments):
+    values = read_scalars(run_folder_path(arguments.data))
+    for name in ("resistance_ohm", "density_v"):
+        if name not in values:
+            raise measure.MeasureError(f"{arguments.data}: no {name}")
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        temperature = float(text)
+    except ValueError as error:
+        raise measure.MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from error
+    ratio = measure.thermal_ratio(values["density_v"], values["resistance_ohm"], temperature)
+    print(f"thermal_ratio = {ratio:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alembic.post")
     commands = parser.add_subparsers(dest="figure", required=True)
@@ -86,6 +102,10 @@ def main(argv=None):
     dynamic.add_argument("data")
     dynamic.add_argument("--full-scale", type=float, default=8e-6)
     dynamic.set_defaults(handler=range_figure)
+
+    thermal = commands.add_parser("thermal", help="noise density against 4kTR")
+    thermal.add_argument("data")
+    thermal.set_defaults(handler=thermal_figure)
 
     arguments = parser.parse_args(argv)
     try:

@@ -29,9 +29,10 @@ xcv1   vdd vss iin x1_bank nb  iin code1_0 code1_1 code1_2 code1_3 code1_4 vbn v
 xcv2   vdd vss nb  x2_bank tin iin code2_0 code2_1 code2_2 code2_3 code2_4 vbn vbp vbnc vbpc conveyor
 
 * The rest of R_min, outside the banks. Bank 2 takes a sixth unit for the
-* corner's reach. Bank 1 takes 815 Ohm, which centres its Q range between
-* 5 pF of source with the passives high and none with them low.
-xrmin1_6 x1_bank x1 vss sky130_fd_pr__res_high_po w=1.77 l=3.3
+* corner's reach. Bank 1 takes about 600 Ohm, which keeps Q = 0.707 within
+* its range from 5 pF of source with the passives high to none with them
+* low, on the drawn conveyor (815 Ohm did on the schematic's first cut).
+xrmin1_6 x1_bank x1 vss sky130_fd_pr__res_high_po w=1.77 l=2.1
 xrmin2_6 x2_bank x2 vss sky130_fd_pr__res_high_po w=1.77 l=3.5
 
 xmux   vdd vss iin nb x1 x2 vcm atf ats test tsel0 tsel1 tsel2          test_mux

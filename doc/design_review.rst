@@ -52,7 +52,7 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 4.8 % to 9.2 % against 1 %.
+       pending: 5.6 % to 13.4 % against 1 %.
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -90,7 +90,7 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 11 % to 18 %).
+       pending at 17.7 % to 25.4 %).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
        high).
@@ -126,8 +126,9 @@ in the pending list of the sign-off configuration.
        5 pF. vout is benched against vrefo.
      - ``follower_loop`` bench (row ``follower_phase_margin``) and the
        ``power`` bench's idle vout - vrefo at every corner, where supply and
-       temperature both move (row ``output_offset``, pending at 22.3 mV
-       against 20 mV).
+       temperature both move (row ``output_offset``, pending at 27.5 mV
+       against 20 mV at slow_hot; ``output_offset_mismatch``, pending at
+       39.9 mV over 8 samples).
    * - 14
      - The 0 pF to 5 pF source capacitance moves Q by +/-9 % in R1*C1, and
        bank 1 cannot reach Q = 0.707 at the passive extremes.
@@ -135,5 +136,7 @@ in the pending list of the sign-off configuration.
      - C1 is sized for a 2.5 pF source. Bank 1's range must cover 0 pF to
        5 pF at both passive extremes, the procedure rejects a Q miss of more
        than 3 %, and the trim bench runs at both source values.
-     - C1 sizing in the channel now. Bank 1's range, the Q check and the
-       trim bench at 0 pF and 5 pF are *pending*.
+     - C1 sizing in the channel, and both banks' reach at 0 pF and 5 pF at
+       both passive extremes in runs/bank_reach.md (``make reach``, case
+       16). The Q check and the trim bench at 0 pF and 5 pF are *pending*
+       (``q_reject``).

@@ -77,6 +77,28 @@ and its fix. Open entries say so.
    slow_cold, and THD at code 31 fell to -34 dBc to -46.5 dBc. Only the NMOS
    fingers are degenerated (W = 6, L = 6 over 30 um of res_high_po).
 
+1.11 Sensor lift against the window when slow and hot
+   The NMOS sensor's cascode and follower took their level from an I x R
+   lift of res_high_po on the PTAT current, which rises with heat and with
+   resistors high while the Y window falls. At ss, 1.71 V and 125 C with
+   code 31 conveyor 2's M4 kept about 30 mV of V_SD at the bottom of the
+   swing, and THD was -42.3 dBc against -46 dBc. The lift is now a tap at
+   4/15 of a vdd divider with the diode's current returned beside it, and THD
+   at slow_hot is -53.1 dBc at code 31 (``signoff sim signoff/alembic.toml
+   thd --corner slow_hot``).
+
+1.12 Bank 1's floor against the source capacitance
+   With 0 pF of source and the passives high, Q = 0.707 needs R1 near
+   8.3 kOhm, and bank 1 started at 8.5 kOhm. Six R_min units in the bank
+   gave Q(0) = 0.708 at ss with the passives high and 5 pF, and five gave
+   Q(31) = 0.692 at ff with them low and 0 pF. The bank now holds five
+   units and filter_core adds one external resistor for each bank: 851 Ohm
+   for bank 2, and for bank 1 815 Ohm on the schematic conveyor. With the
+   drawn conveyor and its divider lift (1.11) Q rose by about 2 %, Q(0)
+   reached 0.719 at ss with 5 pF, and bank 1's resistor is now about
+   600 Ohm. ``make reach`` records both
+   banks' reach in runs/bank_reach.md.
+
 2. Output op-amp
 ================
 
@@ -132,6 +154,13 @@ and its fix. Open entries say so.
    ADC's 5 pF on its output. A 1 kOhm res_high_po between the follower and the
    pin isolates the load, and the margin is 75 to 85 degrees.
 
+3.6 Reference filter charged from 0 V
+   After 3.4 the filter's MIM still charged from 0 V through 200 kOhm with
+   the passives high, and start-up took 52.5 us at ss and 125 C against
+   50 us. A quarter of the MIM now returns to vdd, so vg ends the supply ramp
+   near its final value, and start-up takes 36.0 us at slow_cold and 31.6 us
+   at slow_hot (``signoff sim signoff/alembic.toml startup``).
+
 4. Channel
 ==========
 
@@ -150,10 +179,34 @@ and its fix. Open entries say so.
 
 4.3 Dynamic range (open)
    The first whole channel gave 46.4 dB to 47.5 dB at tt against 57 dB. The
-   reworked channel gives 58.2 dB at tt and 56.2 dB at fast_hot and code 0;
-   the steps between are recorded with the dynamic-range attempts under
-   runs/. A
+   reworked channel gave 58.2 dB at tt and 56.2 dB at fast_hot and code 0,
+   and after the third attempt, on the drawn cells, 56.3 dB there; the steps
+   between are recorded with the dynamic-range attempts under runs/. A
    per-device noise summary at tt and code 0 showed flicker of the conveyors'
    small mirror devices first (the Z- turnaround diodes, quarter copies
    mirrored up four times), then the noise of the bias lines (the one unit
    that pulls the vbp diode), then the mid-rail buffer's divider.
+
+5. Layout
+=========
+
+5.1 Resistors at the kit's fixed widths make no noise
+   Magic draws res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um as those
+   widths' own devices, which ngspice models without thermal noise and with
+   less drift. The first bank unit was 1.41 um wide. Every drawn resistor
+   now takes a width outside the five (1.77 um in the bank, 0.5 um in the
+   conveyor), and the extracted bank's noise is 4kTR of its own resistance
+   at every corner (row ``bank_thermal`` in the trim_bank sign-off).
+
+5.2 Bias devices split into fingers
+   The bias sources and sinks were first drawn as several narrower fingers.
+   The kit's models are binned by each finger's width, so the split devices
+   took other parameters than the schematic's single wide devices, and the
+   extracted Z gains fell to 0.978 against 0.98. They are drawn as single
+   fingers of the schematic's full width.
+
+5.3 Z step bench drifting in its window
+   The first Z step bench measured overshoot over a window in which the
+   outputs still drifted towards their DC levels, and read the drift as
+   overshoot. The outputs are held at DC by 10 H inductors to their loads'
+   levels, and the window is short, so only the step's response is read.

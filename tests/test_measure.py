@@ -230,3 +230,49 @@ def test_post_dr_prints_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["dr", "noise.txt"]) == 0
     assert capsys.readouterr().out.strip() == "dr_db = 89.03"
+
+
+# ------------------------------------------------------------------------------
+# Thermal noise against 4kTR
+# ------------------------------------------------------------------------------
+
+def test_thermal_ratio_known_answer():
+    # 1 kOhm at 125 C: 4kTR = 2.1988e-17 V^2/Hz
+    density = math.sqrt(4 * 1.380649e-23 * 398.15 * 1e3)
+    assert measure.thermal_ratio(density, 1e3, 125) == pytest.approx(1.0)
+
+
+def test_thermal_ratio_silent_resistor_reads_zero():
+    assert measure.thermal_ratio(0.0, 851.0, 27) == 0.0
+
+
+def test_thermal_ratio_rejects_bad_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_ratio(1e-9, 0.0, 27)
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_ratio(1e-9, 1e3, -300)
+
+
+def test_post_thermal_needs_temperature(tmp_path, monkeypatch):
+    (tmp_path / "bank_noise.txt").write_text("resistance_ohm = 1000\ndensity_v = 4.07e-09\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert post.main(["thermal", "bank_noise.txt"]) == 1
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert post.main(["thermal", "bank_noise.txt"]) == 1
+
+
+def test_post_thermal_prints_figure(tmp_path, monkeypatch, capsys):
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
+    (tmp_path / "bank_noise.txt").write_text(f"resistance_ohm = 1000\ndensity_v = {density:.6e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert post.main(["thermal", "bank_noise.txt"]) == 0
+    assert capsys.readouterr().out.strip() == "thermal_ratio = 1.0000"
+
+
+def test_post_thermal_missing_value_fails(tmp_path, monkeypatch):
+    (tmp_path / "bank_noise.txt").write_text("resistance_ohm = 1000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert post.main(["thermal", "bank_noise.txt"]) == 1
