@@ -140,3 +140,121 @@ in the pending list of the sign-off configuration.
        both passive extremes in runs/bank_reach.md (``make reach``, case
        16). The Q check and the trim bench at 0 pF and 5 pF are *pending*
        (``q_reject``).
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole channel was read against its netlists and
+waveforms, and a second reader read the specification, the limits, the plan
+and the netlists by hand estimate. Cases 15 to 25 came from those readings.
+The figures below come from ``signoff run signoff/alembic.toml`` and the
+``make`` targets named beside them, on the extracted ccii and trim_bank and
+the other cells' schematics, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Drain headroom at ss and 125 C: M4 kept about 30 mV of V_SD at the
+       bottom of the swing with code 31, THD -42.3 dBc, start-up 52.2 us.
+     - serious
+     - slow_hot is a sign-off corner. The NMOS sensor's lift is a tap at
+       4/15 of a vdd divider instead of I x R of poly on the PTAT current. A
+       quarter of the buffer's reference filter MIM returns to vdd, so vg
+       ends the supply ramp near its final value.
+     - ``thd`` at slow_hot: -53.1 dBc at code 31. ``startup``: 31.6 us at
+       slow_hot, 36.0 us at slow_cold, the worst corner.
+   * - 16
+     - Bank 1 could not reach Q = 0.707 with no source capacitance. Measured
+       again on the channel, the floor is set by 5 pF with the passives high
+       (Q falls with source capacitance), and the top by 0 pF with them low.
+     - serious
+     - Five R_min units in the bank; filter_core adds 851 Ohm for bank 2 and
+       about 600 Ohm for bank 1, which keeps Q = 0.707 within bank 1's range
+       on the drawn conveyor.
+     - ``make reach`` (runs/bank_reach.md): bank 2 reaches 413.6 kHz at
+       code 0 (ss, passives high, 5 pF) and 370.5 kHz at code 31 (ff,
+       passives low, 5 pF); bank 1's Q runs from 0.697 at code 0 (ss,
+       passives high, 5 pF) to 0.710 at code 31 (ff, passives low, 0 pF),
+       and the best code gives 0.702 to 0.709 at all six points. The
+       margins at Q are thin (1.4 % and 0.4 %).
+   * - 17
+     - Dynamic range 56.2 dB at fast_hot and code 0 after two attempts.
+     - serious
+     - Third attempt from a ranked ``.noise`` summary in two bands: 10 pF on
+       the buffer's cascode tap and twice the vbn decoupling.
+     - ``dynamic_range`` stays *pending* at 56.36 dB, with the three attempts
+       and the analysis in runs/dynamic_range.md. THD holds at slow_cold and
+       slow_hot (-50.7 dBc worst, at fast_hot and code 31).
+   * - 18
+     - The sensors' flipped-follower loops and the buffer's class-AB loop had
+       no stability figure.
+     - serious
+     - ``zstep`` bench: a 20 mV step of Y through 1 kOhm steps the X current
+       of conveyor 1 with its bank at codes 0 and 31, X returned through the
+       real mid-rail buffer, Z+ and Z- into their node capacitors.
+     - Row ``z_overshoot`` of the project's own, at most 12 % (a 55-degree
+       loop) at every corner: 4.24 % worst, at slow_cold and code 0. The
+       buffer's own loop keeps ``vcm_loop`` (82.3 degrees worst).
+   * - 19
+     - Drawn resistors at the kit's fixed widths make no noise in ngspice and
+       drift less.
+     - serious
+     - Bank units at w = 1.77 um, the conveyor's lift and degeneration
+       resistors at w = 0.5 um; both extract as the generic res_high_po.
+     - LVS of both cells; row ``bank_thermal`` in the trim_bank sign-off:
+       the extracted bank's noise is 4kTR of its own resistance (ratio 1.00
+       at every corner). The new width's reach and drift are in
+       runs/bank_reach.md and runs/drift.md.
+   * - 20
+     - Drift margin of 1.4 % after the 3 % trim error.
+     - minor
+     - No repair was allowed to move R_X,int's temperature coefficient or the
+       bank's poly share unseen.
+     - ``make drift`` (runs/drift.md) on the drawn cells, codes held at
+       1.8 V: -0.1 % at -40 C and -3.1 % at 125 C at tt (code 13), -1.1 %
+       and -2.4 % at ss with the passives high (code 0), +0.5 % and -3.9 %
+       at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
+       -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
+       that leaves 3.1 % of the 10 %, although R_X,int's own spread rose
+       (``rx_drift``, pending). ``trim_drift`` is *pending* with the test
+       procedure.
+   * - 21
+     - The trim's high-frequency correction is a typical constant.
+     - serious
+     - Comes with the test procedure.
+     - *pending*: ``test_procedure``, ``trim_error``.
+   * - 22
+     - The node not being timed has no DC path in tsel 3 and 4.
+     - serious
+     - Comes with the test mode's command bench.
+     - *pending*: ``test_mode_bench``.
+   * - 23
+     - Loop devices with different bodies cannot share a well.
+     - serious
+     - M3 in two halves about M1, each group on its own p-well island in one
+       deep n-well; M4 likewise about M2, each group in its own n-well;
+       dummies at the ends of each group.
+     - LVS of ccii (166 devices). The extraction puts 169.7 fF on xi,
+       51.6 fF on y, 11.7 fF on zp and 12.6 fF on zn; the strap between the
+       cells keeps its 15 fF in the conveyor wrapper.
+   * - 24
+     - The model's pole and its planted fault.
+     - serious
+     - Comes with the Verilog-A model.
+     - *pending*: ``conveyor_model``, ``fault_circuit_model``.
+   * - 25
+     - A fault in a drawn cell's schematic alone changes only LVS's
+       reference; CI time.
+     - serious
+     - The circuit fault is aimed at test_mux, which stays schematic: the
+       second return gate's PMOS takes the NMOS's gate signal. The layout
+       fault patches trim_bank's script, and its build step redraws it.
+     - ``[[fault]]`` entries: ``return_gate`` fails at slow_cold (5108 Ohm);
+       the missing bank via fails LVS.

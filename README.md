@@ -16,35 +16,59 @@ alembic-filter is a current-input anti-alias front end for sensor chips on SKY13
 
 ## 1. Results
 
-The table below gives the channel's figures on the schematic: transistors with junction areas and estimated wire loads, no layout yet. Every figure comes from one whole `signoff run signoff/alembic.toml` (the run that `make test` starts), from the bench named in the last column. Rows that are not met stand in `signoff/pending` with their reason.
+The table gives the channel's figures at the four sign-off corners in two views. *sch* takes every cell from its schematic (transistors with junction areas and estimated wire loads; the drawn cells' schematics carry no wire loads, since their extraction replaces them). *ext* takes ccii and trim_bank from their drawn layouts, extracted with capacitance only, and the other cells from their schematics; it is the view that the sign-off judges. Both columns come from `signoff sim signoff/alembic.toml BENCHES --samples 0`, with and without `--schematic`, on the netlists of this commit; the mismatch rows come from the sign-off run that `make test` starts. Rows that are not met stand in `signoff/pending` with their reason.
 
-| Figure | tt | slow_cold | fast_hot | Limit | Bench |
+| Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | slow_hot sch | slow_hot ext | fast_hot sch | fast_hot ext | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -3 dB corner at the nominal code 13 (kHz) | 394.1 | 395.6 |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
+| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 | 54.6 | 54.6 | 59.7 | 59.7 | 45.6 | 45.6 | 40 to 60 | `channel` |
+| THD, worst of codes 0, 16, 31 (dBc) | -55.8 | -55.7 | -50.8 | -50.8 | -53.1 | -53.1 | -50.7 | -50.7 | -46 | `thd` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.56 | 58.53 | 60.64 | 60.62 | 58.41 | 58.39 | 56.40 | 56.36 | 57 | `noise` |
+| Supply current spread over 32 codes (%) | 0.038 | 0.038 | 0.035 | 0.035 | 0.035 | 0.035 | 0.051 | 0.051 | 1 | `supply` |
+| TIA phase margin (deg) | 85.6 | 85.6 | 93.6 | 93.6 | 63.2 | 63.3 | 75.7 | 75.7 | 55 | `tia_loop` |
+| Mid-rail buffer phase margin (deg) | 89.4 | 87.3 | 93.2 | 91.5 | 94.0 | 92.2 | 84.1 | 82.3 | 55 | `vcm_loop` |
+| Reference follower phase margin (deg) | 81.5 | 81.5 | 85.9 | 85.9 | 67.2 | 67.2 | 77.1 | 77.1 | 55 | `follower_loop` |
+| Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 | 36.0 | 36.0 | 31.6 | 31.6 | 29.6 | 29.6 | 50 | `startup` |
+| Power (mW) | 0.701 | 0.701 |  |  |  |  |  |  | 0.8 at tt | `power` |
+| Idle vout - vrefo (mV) | 20.8 | 20.8 | 21.7 | 21.7 | 27.5 | 27.5 | 17.2 | 17.2 | 20 (own row) | `power` |
+| Z+ gain I_Z+ / I_X | 0.9955 | 0.9955 | 0.9953 | 0.9953 | 0.9922 | 0.9922 | 0.9925 | 0.9925 | 0.98 to 1.02 (own row) | `ccii` |
+| Z- gain -I_Z- / I_X | 0.9947 | 0.9947 | 0.9936 | 0.9936 | 0.9885 | 0.9885 | 0.9904 | 0.9904 | 0.98 to 1.02 (own row) | `ccii` |
+| Z overshoot for an X current step, codes 0 and 31 (%) | 1.79 | 2.70 | 3.43 | 4.24 | 0.02 | 0.02 | 0.17 | 0.90 | 12 (own row) | `zstep` |
+| Y-to-X gain error, code 31 (%) | 5.6 | 5.6 | 5.7 | 5.7 | 5.6 | 5.6 | 13.4 | 13.4 | 1 (own row) | `ccii` |
+| R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 | 17.7 | 17.7 | 19.0 | 19.0 | 25.4 | 25.4 | 5 (own row) | `ccii` |
+
+Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model and the control register are not built yet, so their rows are open.
+
+What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (2.70 % against 1.79 % at tt, 4.24 % against 3.43 % at slow_cold), the corner at the nominal code moves from 394.1 kHz to 395.6 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 2 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only.
+
+Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the idle offset, the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.9 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
+
+### Layout
+
+ccii and trim_bank are drawn by the Magic scripts in `layout/`, which place the kit's own device generators and wire them with explicit straps. Each has its own sign-off configuration with zero DRC errors in KLayout and Magic, an LVS match and one row on the block alone.
+
+| Cell | Area (um2) | LVS devices | Extracted capacitance (fF) | Block row | View |
 |---|---|---|---|---|---|
-| -3 dB corner at the nominal code 13 (kHz) | 399.6 | | | 388 to 412 at tt | `channel` |
-| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 54.6 | 45.7 | 40 to 60 | `channel` |
-| THD, worst of codes 0, 16, 31 (dBc) | -56.5 | -51.9 | -52.6 | -46 | `thd` |
-| THD over 5 mismatch samples, worst (dBc) | -55.6 | | | -46 | `thd` |
-| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.2 | 60.0 | **56.2** | 57 | `noise` |
-| Supply current spread over 32 codes (%) | 0.033 | 0.030 | 0.040 | 1 | `supply` |
-| TIA phase margin (deg) | 86.1 | 94.6 | 75.9 | 55 | `tia_loop` |
-| Mid-rail buffer phase margin (deg) | 70.6 | 77.1 | 69.2 | 55 | `vcm_loop` |
-| Reference follower phase margin (deg) | 81.6 | 86.0 | 77.1 | 55 | `follower_loop` |
-| Start-up from a 10 us ramp to within 1 mV (us) | 42.4 | 45.9 | 38.0 | 50 | `startup` |
-| Power (mW) | 0.697 | | | 0.8 at tt | `power` |
-| Idle vout - vrefo (mV) | 20.7 | 22.3 | 17.4 | 20 (own row) | `power` |
+| `ccii` | 19,256 | 166 | y 51.6, xi 169.7, zp 11.7, zn 12.6 | R_X,int 1,642 Ohm to 2,643 Ohm over the corners (1,600 to 2,700) | `doc/ccii_layout.png` |
+| `trim_bank` | 2,664 | 98 | xi 1.1, x 49.4 | R(31) - R(0) 5.92 kOhm to 7.68 kOhm (at least 5.8); noise 1.00 x 4kTR | `doc/trim_bank_layout.png` |
 
-Corners: tt is typical at 1.8 V and 27 C, slow_cold is ss at 1.71 V and -40 C with resistors and capacitors high, fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model, the control register and the layouts are not built yet, so their rows are open. The dynamic range misses 57 dB at fast_hot for code 0 (56.2 dB). The two recorded attempts are in `runs/dynamic_range.md`. At the crossings (`make crossings`) THD reaches -42.3 dBc at ss and 125 C with code 31, start-up takes up to 52.2 us with the passives high, and the Z+ gain falls to 0.972 at ff, 1.71 V and -40 C. These stand in the pending list too.
+The conveyor's loop devices are grouped by body: M3 in two halves about M1, each on its own p-well island in one deep n-well, and M4 likewise about M2 in three n-wells, with dummies at the ends of each group. Every drawn resistor has a width outside the kit's five fixed widths (1.77 um in the bank, 0.5 um in the conveyor), so that schematic, extraction and LVS all use the generic res_high_po with its thermal noise and its temperature coefficient. `make views` writes the pictures with `tools/layout_view.py`.
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, installed on the build machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Python 3.11 with the packages of `requirements.txt` runs the measurements.
+The project needs the sign-off command `signoff`, installed on the build machine, with ngspice 45, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Python 3.11 with the packages of `requirements.txt` runs the measurements.
 
 | Command | What it does |
 |---|---|
 | `make channel` | the whole channel at tt: -3 dB corner and transimpedance at the nominal code |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/alembic.toml` |
-| `make crossings` | outside CI: the shortest benches at ss hot, ff cold at 1.71 V, sf, fs and tt with the passives high and low, recorded in `runs/crossings.md` |
+| `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
+| `make test` | what CI runs: the Python tests, the layouts, then `signoff run` on every configuration in `signoff/` (CI_TIME) |
+| `make crossings` | outside CI: the shortest benches at the corners that the ranges allow beyond the sign-off corners, recorded in `runs/crossings.md` |
+| `make reach` | outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source at both passive extremes, recorded in `runs/bank_reach.md` |
+| `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
+| `make contributors CORNER=fast_hot CODE=0` | outside CI: the output noise's sources ranked, by device, by finger group and by block |
+| `make views` | the layout pictures in `doc/` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -55,11 +79,11 @@ Every analog block is one SPICE subcircuit in `cells/`. The sign-off configurati
 | Cell | Contents |
 |---|---|
 | `ccii` | mixed-translinear class-AB conveyor with flipped-follower mirror inputs and Z+ and Z- outputs, typed out by `tools/ccii_netlist.py` |
-| `trim_bank` | R_min and five binary res_high_po segments with transmission-gate bypasses and their drivers |
+| `trim_bank` | five R_min units and five binary segments of res_high_po with transmission-gate bypasses and their drivers; filter_core adds one more R_min resistor to each bank (851 Ohm for bank 2, about 600 Ohm for bank 1) |
 | `bias` | the four gate voltages from the 10 uA PTAT bias current |
 | `vcm_buffer` | Y-window replica for vref and the class-AB mid-rail buffer for both X returns |
 | `opamp` | two-stage Miller op-amp, used as the TIA and as the vref follower |
 | `test_mux` | X return gates, test gates and their decoder |
 | `conveyor`, `filter_core`, `tia_feedback`, `alembic_filter` | wrappers: conveyor with its bank, the biquad core with C1 and C2, the TIA's Rf and Cf, and the channel |
 
-The nominal code, 13 on both banks, gives 399.6 kHz at tt and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+The nominal code, 13 on both banks, gives 395.6 kHz at tt on the extracted cells and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.

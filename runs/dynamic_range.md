@@ -70,4 +70,6 @@ Analysis. `tools/noise_contributors.py --corner fast_hot --code 0` runs `benches
 
 Start-up with both stays at 36.0 us at slow_cold (`signoff sim signoff/alembic.toml startup`), since the buffer's reference filter now starts near its final value.
 
-Best figure of the three attempts: 56.32 dB at fast_hot and code 0. The row stays open. Reaching 57 dB needs 14 % less noise power at that point, which the schematic blocks cannot give: after this attempt the buffer and the bias block together make about 14 % of the power and the conveyors 80 %. What remains is in the drawn ccii: the PMOS mirror fingers without degeneration (attempt 2's 16 um source resistors gave +0.2 dB but left THD at slow_cold 0.5 dB inside its limit, before the NMOS lift was re-centred), and conveyor 2's X-terminal voltage noise, which the TIA sees unfiltered above the corner. Neither was changed here, because either change redraws the ccii layout and moves the bank's reach and the drift figures.
+With bank 1's external R_min resistor then moved to about 600 Ohm for its Q range, the same bench gives 56.36 dB at fast_hot and code 0 (`signoff sim signoff/alembic.toml noise --samples 0`).
+
+Best figure of the three attempts: 56.36 dB at fast_hot and code 0. The row stays open. Reaching 57 dB needs 14 % less noise power at that point, which the schematic blocks cannot give: after this attempt the buffer and the bias block together make about 14 % of the power and the conveyors 80 %. What remains is in the drawn ccii: the PMOS mirror fingers without degeneration (attempt 2's 16 um source resistors gave +0.2 dB but left THD at slow_cold 0.5 dB inside its limit, before the NMOS lift was re-centred), and conveyor 2's X-terminal voltage noise, which the TIA sees unfiltered above the corner. Neither was changed here, because either change redraws the ccii layout and moves the bank's reach and the drift figures.
