@@ -257,4 +257,5 @@ the other cells' schematics, unless a row says otherwise.
        second return gate's PMOS takes the NMOS's gate signal. The layout
        fault patches trim_bank's script, and its build step redraws it.
      - ``[[fault]]`` entries: ``return_gate`` fails at slow_cold (5108 Ohm);
-       the missing bank via fails LVS.
+       the missing bank via fails LVS. The whole CI, with both drawn cells'
+       sign-offs and the faults, took 14 min on a clean clone.
