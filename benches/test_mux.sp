@@ -25,6 +25,13 @@ iatf  0    atf  0
 iats  0    ats  0
 ix1   0    x1   0
 ix2   0    x2   0
+inb   0    nb   0
+
+* Drives that tell x1 from x2 at the sense pin, open until the last sweep
+vx1d  x1d  0    {vcm0+0.05}
+vx2d  x2d  0    {vcm0-0.05}
+rx1d  x1d  x1   1e12
+rx2d  x2d  x2   1e12
 
 * the mode number 8*test + tsel is swept, and each logic input is decoded from it
 vmode mode 0 0
@@ -70,7 +77,8 @@ xleak vdd 0 nal nbl vcml vcml vcml pinl pinl 0 0 0 0 test_mux
 * Analysis
 * ------------------------------------------------------------
 .control
-* routing, one sweep over the 16 modes at rest and one for each probe
+* routing, one sweep over the 16 modes with the X probes, one for each
+* tester pin, one with x1 and x2 driven apart and one with node B probed
 alter ix1 dc = 100n
 alter ix2 dc = 100n
 dc vmode 0 15 1
@@ -82,22 +90,33 @@ alter iatf dc = 0
 alter iats dc = 100n
 dc vmode 0 15 1
 alter iats dc = 0
+alter rx1d resistance = 1k
+alter rx2d resistance = 1k
+dc vmode 0 15 1
+alter rx1d resistance = 1e12
+alter rx2d resistance = 1e12
+alter inb dc = 100n
+dc vmode 0 15 1
+alter inb dc = 0
 
 let vcm0 = dc1.v(park)[0]
-let ret  = (dc1.v(x1)-vcm0 lt 0.01) + (dc1.v(x2)-vcm0 lt 0.01)
+let ret  = (dc1.v(x1)-vcm0 lt 0.01) + 2*(dc1.v(x2)-vcm0 lt 0.01)
+let hold = (dc5.v(nb)-vcm0 lt 0.01)
+let xsense = (dc4.v(ats)-vcm0 gt 0.002) + 2*(dc4.v(ats)-vcm0 lt -0.002)
 let lift = dc2.v(atf)-dc1.v(atf)
 let atf_to = (dc2.v(na)-dc1.v(na) gt 0.3*lift) + 2*(dc2.v(nb)-dc1.v(nb) gt 0.3*lift) + 4*(dc2.v(ats)-dc1.v(ats) gt 0.3*lift)
 let lift = dc3.v(ats)-dc1.v(ats)
 let ats_to = (dc3.v(na)-dc1.v(na) gt 0.3*lift) + 2*(dc3.v(nb)-dc1.v(nb) gt 0.3*lift) + 4*(dc3.v(atf)-dc1.v(atf) gt 0.3*lift)
 
-* expected codes, na = 1, nb = 2, the other tester pin = 4, returns closed = 2
-let expect_atf = vector(16)
-let expect_ats = vector(16)
-let expect_ret = vector(16)
-compose expect_atf values 0 0 0 0 0 0 0 0 1 2 6 5 6 4 0 0
-compose expect_ats values 0 0 0 0 0 0 0 0 2 1 6 5 6 4 0 0
-compose expect_ret values 2 2 2 2 2 2 2 2 2 2 2 0 0 0 2 2
+* expected codes: na = 1, nb = 2, the other tester pin = 4; return 1 closed
+* = 1, return 2 closed = 2; node B held = 1; ats on x1 = 1, on x2 = 2
+compose expect_atf    values 0 0 0 0 0 0 0 0 1 2 6 5 6 4 0 0
+compose expect_ats    values 0 0 0 0 0 0 0 0 2 1 6 5 6 4 0 0
+compose expect_ret    values 3 3 3 3 3 3 3 3 3 3 3 0 1 0 3 3
+compose expect_hold   values 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0
+compose expect_xsense values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2
 let misses = (atf_to ne expect_atf) + (ats_to ne expect_ats) + (ret ne expect_ret)
+let misses = misses + (hold ne expect_hold) + (xsense ne expect_xsense)
 let route_errors = mean(misses)*length(misses)
 
 let idx = 0
@@ -108,6 +127,10 @@ foreach label test0_tsel0 test0_tsel1 test0_tsel2 test0_tsel3 test0_tsel4 test0_
   echo "route_ats_$label = $&code"
   let code = ret[idx]
   echo "route_returns_$label = $&code"
+  let code = hold[idx]
+  echo "route_hold_$label = $&code"
+  let code = xsense[idx]
+  echo "route_xsense_$label = $&code"
   let idx = idx + 1
 end
 echo "route_errors = $&route_errors"

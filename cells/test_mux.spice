@@ -28,11 +28,20 @@ xand_sb    tsel0 test not_six vss vss vdd vdd en_sb sky130_fd_sc_hd__and3b_1
 * pins joined at tsel 5
 xand_join  tsel1 test tsel2 tsel0 vss vss vdd vdd en_join sky130_fd_sc_hd__and4b_1
 
-* returns open at tsel 3, 4 and 5
+* return 2 open at tsel 3, 4 and 5, return 1 at 3 and 5
 xdiff21    tsel2 tsel1 vss vss vdd vdd diff21 sky130_fd_sc_hd__xor2_1
 xany20     tsel2 tsel0 vss vss vdd vdd any20 sky130_fd_sc_hd__or2_1
-xopen      test diff21 any20 vss vss vdd vdd open_n sky130_fd_sc_hd__nand3_1
-xinv_open  open_n vss vss vdd vdd open sky130_fd_sc_hd__inv_2
+xopen2     test diff21 any20 vss vss vdd vdd open2_n sky130_fd_sc_hd__nand3_1
+xinv_open2 open2_n vss vss vdd vdd open2 sky130_fd_sc_hd__inv_2
+xopen1     test diff21 tsel0 vss vss vdd vdd open1_n sky130_fd_sc_hd__nand3_1
+xinv_open1 open1_n vss vss vdd vdd open1 sky130_fd_sc_hd__inv_2
+
+* node B held at vcm at tsel 3
+xand_hold  tsel2 test tsel1 tsel0 vss vss vdd vdd en_hold sky130_fd_sc_hd__and4b_1
+
+* sense to x1 at tsel 6, to x2 at tsel 7
+xand_sx1   tsel0 test tsel1 tsel2 vss vss vdd vdd en_sx1 sky130_fd_sc_hd__and4b_1
+xand_sx2   test tsel0 tsel1 tsel2 vss vss vdd vdd en_sx2 sky130_fd_sc_hd__and4_1
 
 * complements for the PMOS gates
 xinv_fa    en_fa   vss vss vdd vdd en_fa_n   sky130_fd_sc_hd__inv_1
@@ -40,16 +49,19 @@ xinv_fb    en_fb   vss vss vdd vdd en_fb_n   sky130_fd_sc_hd__inv_1
 xinv_sa    en_sa   vss vss vdd vdd en_sa_n   sky130_fd_sc_hd__inv_1
 xinv_sb    en_sb   vss vss vdd vdd en_sb_n   sky130_fd_sc_hd__inv_1
 xinv_join  en_join vss vss vdd vdd en_join_n sky130_fd_sc_hd__inv_1
+xinv_hold  en_hold vss vss vdd vdd en_hold_n sky130_fd_sc_hd__inv_1
+xinv_sx1   en_sx1  vss vss vdd vdd en_sx1_n  sky130_fd_sc_hd__inv_1
+xinv_sx2   en_sx2  vss vss vdd vdd en_sx2_n  sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------
 * X return gates
 * ------------------------------------------------------------
 * Sized for 150 Ohm at slow_cold with both bodies on vcm, where the NMOS alone
 * is nearly off at the top of the swing.
-xret1n  x1 open_n vcm vcm sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xret1p  x1 open   vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xret2n  x2 open_n vcm vcm sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xret2p  x2 open   vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xret1n  x1 open1_n vcm vcm sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xret1p  x1 open1   vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xret2n  x2 open2_n vcm vcm sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xret2p  x2 open2   vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ------------------------------------------------------------
 * Tester gates
@@ -66,6 +78,15 @@ xsbn  ats en_sb     nb  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.2
 xsbp  ats en_sb_n   nb  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xjn   atf en_join   ats vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjp   atf en_join_n ats vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx1n  ats en_sx1    x1  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx1p  ats en_sx1_n  x1  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx2n  ats en_sx2    x2  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx2p  ats en_sx2_n  x2  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold of node B during C1's charge. It carries only conveyor 1's Z+ offset,
+* a fraction of a uA, so the tester's size holds B within a few mV of vcm.
+xhbn  nb  en_hold   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbp  nb  en_hold_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------
 * Wire loads
