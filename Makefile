@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift contributors views test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift contributors views plots test pytest signoff clean
 
 all: test
 
@@ -71,6 +71,10 @@ layout:
 
 ccii:
 	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice
+
+# Datasheet curves from the extracted channel at tt, committed under doc/
+plots: layout
+	$(PYTHON) tools/datasheet_plots.py --corner tt
 
 # Layout pictures for the datasheet, committed under doc/
 views: layout
