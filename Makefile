@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift contributors views plots test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results test pytest signoff clean
 
 all: test
 
@@ -71,6 +71,14 @@ layout:
 
 ccii:
 	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice
+
+# Results tables of the README and the datasheet, schematic and extracted
+RESULT_BENCHES := channel supply thd noise tia_loop vcm_loop follower_loop startup power ccii zstep
+
+results: layout
+	-signoff sim $(CONFIG) $(RESULT_BENCHES) --schematic --samples 0 --out build/results/schematic
+	-signoff sim $(CONFIG) $(RESULT_BENCHES) --samples 0 --out build/results/extracted
+	$(PYTHON) tools/results_table.py build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv
 
 # Datasheet curves from the extracted channel at tt, committed under doc/
 plots: layout

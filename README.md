@@ -16,8 +16,9 @@ alembic-filter is a current-input anti-alias front end for sensor chips on SKY13
 
 ## 1. Results
 
-The table gives the channel's figures at the four sign-off corners in two views. *sch* takes every cell from its schematic (transistors with junction areas and estimated wire loads; the drawn cells' schematics carry no wire loads, since their extraction replaces them). *ext* takes ccii and trim_bank from their drawn layouts, extracted with capacitance only, and the other cells from their schematics; it is the view that the sign-off judges. Both columns come from `signoff sim signoff/alembic.toml BENCHES --samples 0`, with and without `--schematic`, on the netlists of this commit; the mismatch rows come from the sign-off run that `make test` starts. Rows that are not met stand in `signoff/pending` with their reason.
+The table gives the channel's figures at the four sign-off corners in two views. *sch* takes every cell from its schematic (transistors with junction areas and estimated wire loads; the drawn cells' schematics carry no wire loads, since their extraction replaces them). *ext* takes ccii and trim_bank from their drawn layouts, extracted with capacitance only, and the other cells from their schematics; it is the view that the sign-off judges. Both columns come from `make results`, which runs `signoff sim signoff/alembic.toml` on the channel's benches without mismatch samples, with and without `--schematic`, and writes the table with `tools/results_table.py`; the mismatch rows come from the sign-off run that `make test` starts. Rows that are not met stand in `signoff/pending` with their reason.
 
+<!-- results table, written by tools/results_table.py -->
 | Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | slow_hot sch | slow_hot ext | fast_hot sch | fast_hot ext | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|
 | -3 dB corner at the nominal code 13 (kHz) | 394.1 | 395.6 |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
@@ -36,6 +37,7 @@ The table gives the channel's figures at the four sign-off corners in two views.
 | Z overshoot for an X current step, codes 0 and 31 (%) | 1.79 | 2.70 | 3.43 | 4.24 | 0.02 | 0.02 | 0.17 | 0.90 | 12 (own row) | `zstep` |
 | Y-to-X gain error, code 31 (%) | 5.6 | 5.6 | 5.7 | 5.7 | 5.6 | 5.6 | 13.4 | 13.4 | 1 (own row) | `ccii` |
 | R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 | 17.7 | 17.7 | 19.0 | 19.0 | 25.4 | 25.4 | 5 (own row) | `ccii` |
+<!-- end of results table -->
 
 Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model and the control register are not built yet, so their rows are open.
 
