@@ -59,15 +59,15 @@ in the pending list of the sign-off configuration.
      - serious
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
-     - *pending*: ``trim_error``, ``trim_error_mismatch`` and a procedure
-       test with a known answer.
+     - Procedure test with a known answer (``tests/test_procedure.py``).
+       *pending*: ``trim_error``, ``trim_error_mismatch``.
    * - 5
      - Corner resolution is one step of bank 2 (2.1 %), not of both banks.
      - serious
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
-     - *pending*: ``trim_error`` at three supplies and a procedure test over a
-       grid of synthetic parts. The step is measured now by the
-       ``trim_bank`` bench.
+     - Procedure test over a grid of 27 synthetic parts (corner within
+       -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
+       *pending*: ``trim_error`` at three supplies.
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
      - serious
@@ -97,15 +97,17 @@ in the pending list of the sign-off configuration.
      - serious
      - Pre-charge to vcm through atf, two magnitudes of both signs solve for C
        and the leakage conductance.
-     - *pending*: ``trim_error`` and a procedure test with a leaky node.
+     - Procedure test with a leaky node (C1 and C2 within 0.01 %).
+       *pending*: ``trim_error``.
    * - 10
      - A bank 2 reading 5 % high passes every plain check and lands the corner
        4 % high.
      - serious
      - Sum-of-weights check within 0.3 %, charge-sign agreement, half-step
        miss rejects the part.
-     - *pending*: procedure tests in which this case and missing,
-       non-numeric and out-of-range readings must fail.
+     - Procedure tests in which this case (one bit 5 % heavy) and missing,
+       non-numeric, out-of-range and non-monotonic readings and disagreeing
+       charge signs fail, each naming its reading.
    * - 11
      - The noise budget left out flicker, buffer shaping and the hot corner.
      - minor
