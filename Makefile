@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results logic flow test pytest signoff clean
 
 all: test
 
@@ -50,6 +50,13 @@ drift: layout
 CODE ?= 0
 contributors: layout
 	$(PYTHON) tools/noise_contributors.py --corner $(CORNER) --code $(CODE)
+
+# Control register: its Icarus testbench and its run through the kit's flow
+logic:
+	sh tests/logic/run_logic.sh
+
+flow:
+	sh flow/run_flow.sh
 
 # ------------------------------------------------------------------------------
 # What CI runs
