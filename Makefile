@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results logic flow test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results logic flow models register test pytest signoff clean
 
 all: test
 
@@ -17,10 +17,10 @@ all: test
 # Main job
 # ------------------------------------------------------------------------------
 
-channel:
+channel: models
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-bench:
+bench: models register
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the crossings that the ranges allow, recorded failures and all
@@ -58,17 +58,30 @@ logic:
 flow:
 	sh flow/run_flow.sh
 
+# Verilog-A conveyor for OpenVAF, and the register compiled for d_cosim
+models: build/models/ccii.osdi
+
+build/models/ccii.osdi: models/ccii.va
+	mkdir -p build/models
+	openvaf models/ccii.va -o build/models/ccii.osdi
+
+register: build/register/alembic_ctrl
+
+build/register/alembic_ctrl: rtl/alembic_ctrl.sv
+	mkdir -p build/register
+	iverilog -g2012 -o build/register/alembic_ctrl rtl/alembic_ctrl.sv
+
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: pytest layout signoff
+test: pytest layout models register signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, the drawn cells first
-signoff: layout
+signoff: layout models register
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Drawn cells from their Magic scripts, into build/layout

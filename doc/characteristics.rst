@@ -10,9 +10,9 @@
      - Max
      - Limit
    * - -3 dB corner at the nominal code 13 (kHz)
-     - 395.6
-     - 395.6
-     - 395.6
+     - 395.5
+     - 395.5
+     - 395.5
      - 388 to 412 at tt
    * - Transimpedance, 8 uA peak at 20 kHz (kOhm)
      - 45.6
@@ -40,7 +40,7 @@
      - 93.6
      - 55
    * - Mid-rail buffer phase margin (deg)
-     - 82.3
+     - 82.2
      - 87.3
      - 92.2
      - 55

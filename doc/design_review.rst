@@ -203,7 +203,7 @@ the other cells' schematics, unless a row says otherwise.
        real mid-rail buffer, Z+ and Z- into their node capacitors.
      - Row ``z_overshoot`` of the project's own, at most 12 % (a 55-degree
        loop) at every corner: 4.24 % worst, at slow_cold and code 0. The
-       buffer's own loop keeps ``vcm_loop`` (82.3 degrees worst).
+       buffer's own loop keeps ``vcm_loop`` (82.2 degrees worst).
    * - 19
      - Drawn resistors at the kit's fixed widths make no noise in ngspice and
        drift less.

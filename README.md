@@ -21,13 +21,13 @@ The table gives the channel's figures at the four sign-off corners in two views.
 <!-- results table, written by tools/results_table.py -->
 | Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | slow_hot sch | slow_hot ext | fast_hot sch | fast_hot ext | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -3 dB corner at the nominal code 13 (kHz) | 394.1 | 395.6 |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
+| -3 dB corner at the nominal code 13 (kHz) | 394.1 | 395.5 |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
 | Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 | 54.6 | 54.6 | 59.7 | 59.7 | 45.6 | 45.6 | 40 to 60 | `channel` |
 | THD, worst of codes 0, 16, 31 (dBc) | -55.8 | -55.7 | -50.8 | -50.8 | -53.1 | -53.1 | -50.7 | -50.7 | -46 | `thd` |
-| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.56 | 58.53 | 60.64 | 60.62 | 58.41 | 58.39 | 56.40 | 56.36 | 57 | `noise` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.56 | 58.53 | 60.64 | 60.62 | 58.42 | 58.39 | 56.40 | 56.36 | 57 | `noise` |
 | Supply current spread over 32 codes (%) | 0.038 | 0.038 | 0.035 | 0.035 | 0.035 | 0.035 | 0.051 | 0.051 | 1 | `supply` |
 | TIA phase margin (deg) | 85.6 | 85.6 | 93.6 | 93.6 | 63.2 | 63.3 | 75.7 | 75.7 | 55 | `tia_loop` |
-| Mid-rail buffer phase margin (deg) | 89.4 | 87.3 | 93.2 | 91.5 | 94.0 | 92.2 | 84.1 | 82.3 | 55 | `vcm_loop` |
+| Mid-rail buffer phase margin (deg) | 89.3 | 87.3 | 93.2 | 91.4 | 94.0 | 92.2 | 84.1 | 82.2 | 55 | `vcm_loop` |
 | Reference follower phase margin (deg) | 81.5 | 81.5 | 85.9 | 85.9 | 67.2 | 67.2 | 77.1 | 77.1 | 55 | `follower_loop` |
 | Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 | 36.0 | 36.0 | 31.6 | 31.6 | 29.6 | 29.6 | 50 | `startup` |
 | Power (mW) | 0.701 | 0.701 |  |  |  |  |  |  | 0.8 at tt | `power` |
@@ -41,7 +41,7 @@ The table gives the channel's figures at the four sign-off corners in two views.
 
 Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model and the control register are not built yet, so their rows are open.
 
-What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (2.70 % against 1.79 % at tt, 4.24 % against 3.43 % at slow_cold), the corner at the nominal code moves from 394.1 kHz to 395.6 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 2 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only.
+What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (2.70 % against 1.79 % at tt, 4.24 % against 3.43 % at slow_cold), the corner at the nominal code moves from 394.1 kHz to 395.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 2 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only.
 
 Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the idle offset, the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.9 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
 
@@ -88,4 +88,4 @@ Every analog block is one SPICE subcircuit in `cells/`. The sign-off configurati
 | `test_mux` | X return gates, test gates and their decoder |
 | `conveyor`, `filter_core`, `tia_feedback`, `alembic_filter` | wrappers: conveyor with its bank, the biquad core with C1 and C2, the TIA's Rf and Cf, and the channel |
 
-The nominal code, 13 on both banks, gives 395.6 kHz at tt on the extracted cells and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+The nominal code, 13 on both banks, gives 395.5 kHz at tt on the extracted cells and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
