@@ -73,8 +73,8 @@ in the pending list of the sign-off configuration.
      - serious
      - The nominal code is the one that gives 400 kHz at tt, and the register
        resets to it.
-     - ``channel_typical`` at the nominal code, 13. The register's reset
-       check is *pending*.
+     - ``channel_typical`` at the nominal code, 13, and the register's reset
+       test (row ``logic_reset``).
    * - 7
      - A mid-rail buffer at 100 Ohm to 300 Ohm moves the corner by +3.1 % and
        its noise reaches the output unshaped.
@@ -119,7 +119,9 @@ in the pending list of the sign-off configuration.
      - A slipped clock edge enters test mode while running.
      - minor
      - le takes effect only after exactly 14 edges.
-     - *pending*: the logic bench's 13- and 15-edge loads.
+     - The logic bench's 13- and 15-edge loads (row ``logic_bench``, with the
+       planted fault of le after any number of edges), and a 15-edge load in
+       the channel that changes nothing (row ``register_channel``).
    * - 13
      - vout idles at vref, which moves with supply, process and temperature
        (about 90 mV from 1.71 V to 1.89 V), and the ADC cannot see vref.
@@ -230,13 +232,19 @@ the other cells' schematics, unless a row says otherwise.
    * - 21
      - The trim's high-frequency correction is a typical constant.
      - serious
-     - Comes with the test procedure.
-     - *pending*: ``test_procedure``, ``trim_error``.
+     - The procedure computes the leads' terms from each part's own
+       readings (resistor factor from the bits' sum, C1 and C2 from the
+       charges); only the conveyors' lag and the TIA pole are constants.
+     - Procedure tests over the passive spread. *pending*: the constants
+       from the extracted conveyors (``trim_constants``) and ``trim_error``.
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious
-     - Comes with the test mode's command bench.
-     - *pending*: ``test_mode_bench``.
+     - Node B held at vcm by a gate in tsel 3, return 1 closed and return 2
+       open in tsel 4, each return with its own control.
+     - ``test_routing`` over all 16 settings (hold and returns included).
+       *pending*: C1 against the time spent in the state and the exit from
+       test mode (``test_mode_states``).
    * - 23
      - Loop devices with different bodies cannot share a well.
      - serious
@@ -249,8 +257,13 @@ the other cells' schematics, unless a row says otherwise.
    * - 24
      - The model's pole and its planted fault.
      - serious
-     - Comes with the Verilog-A model.
-     - *pending*: ``conveyor_model``, ``fault_circuit_model``.
+     - The model's lags are internal nodes with ddt, fitted to the phase of
+       the X, Z+ and Z- transfers at 400 kHz with their real loads at codes
+       0, 16 and 31.
+     - ``model_agreement`` (0.09 % to 1.41 % over the corners in the fit
+       bench's runs), and row ``model_bit4_weight`` of the project's own,
+       at which the planted fault of a bank segment one unit short is aimed
+       (2.02 healthy, 1.51 with the fault, at tt).
    * - 25
      - A fault in a drawn cell's schematic alone changes only LVS's
        reference; CI time.

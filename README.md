@@ -39,7 +39,7 @@ The table gives the channel's figures at the four sign-off corners in two views.
 | R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 | 17.7 | 17.7 | 19.0 | 19.0 | 25.4 | 25.4 | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
-Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The trim, the Verilog-A model and the control register are not built yet, so their rows are open.
+Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.09 % to 1.41 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The trim rows are open: the trim bench runs on the extraction, but the procedure rejects the typical part because its charge readings of both signs disagree by more than its 0.5 % check.
 
 What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (2.70 % against 1.79 % at tt, 4.24 % against 3.43 % at slow_cold), the corner at the nominal code moves from 394.1 kHz to 395.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 2 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only.
 
@@ -71,6 +71,10 @@ The project needs the sign-off command `signoff`, installed on the build machine
 | `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
 | `make contributors CORNER=fast_hot CODE=0` | outside CI: the output noise's sources ranked, by device, by finger group and by block |
 | `make views` | the layout pictures in `doc/` |
+| `make plots` | the datasheet's curves in `doc/`, from the extracted channel at tt |
+| `make results` | the results tables of this README and the datasheet, from schematic and extracted runs |
+| `make logic`, `make flow` | the register's Icarus testbench, and its run through the kit's OpenROAD flow (sky130hd, slow and fast corners) |
+| `make models`, `make register` | the Verilog-A conveyor compiled by OpenVAF, and the register compiled for d_cosim, both under `build/` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -87,5 +91,7 @@ Every analog block is one SPICE subcircuit in `cells/`. The sign-off configurati
 | `opamp` | two-stage Miller op-amp, used as the TIA and as the vref follower |
 | `test_mux` | X return gates, test gates and their decoder |
 | `conveyor`, `filter_core`, `tia_feedback`, `alembic_filter` | wrappers: conveyor with its bank, the biquad core with C1 and C2, the TIA's Rf and Cf, and the channel |
+
+Beside the cells, `rtl/alembic_ctrl.sv` holds the 14-bit control register, `models/ccii.va` the Verilog-A conveyor with its bank, and `alembic/procedure.py` the production trim procedure (`python3 -m alembic.procedure READINGS`). The datasheet is `doc/datasheet.rst`.
 
 The nominal code, 13 on both banks, gives 395.5 kHz at tt on the extracted cells and is the register's reset value. Design failures met on the way are in `doc/failures.rst`, and the design review's findings with what covers each are in `doc/design_review.rst`.
