@@ -132,7 +132,7 @@ in the pending list of the sign-off configuration.
        ``power`` bench's idle vout - vrefo at every corner, where supply and
        temperature both move (row ``output_offset``, pending at 27.5 mV
        against 20 mV at slow_hot; ``output_offset_mismatch``, pending at
-       39.9 mV over 8 samples).
+       41.5 mV over 8 samples).
    * - 14
      - The 0 pF to 5 pF source capacitance moves Q by +/-9 % in R1*C1, and
        bank 1 cannot reach Q = 0.707 at the passive extremes.
@@ -260,8 +260,8 @@ the other cells' schematics, unless a row says otherwise.
      - The model's lags are internal nodes with ddt, fitted to the phase of
        the X, Z+ and Z- transfers at 400 kHz with their real loads at codes
        0, 16 and 31.
-     - ``model_agreement`` (0.09 % to 1.41 % over the corners in the fit
-       bench's runs), and row ``model_bit4_weight`` of the project's own,
+     - ``model_agreement`` (0.05 % to 1.41 % over the corners and codes in
+       the sign-off run), and row ``model_bit4_weight`` of the project's own,
        at which the planted fault of a bank segment one unit short is aimed
        (2.02 healthy, 1.51 with the fault, at tt).
    * - 25
@@ -273,4 +273,5 @@ the other cells' schematics, unless a row says otherwise.
        fault patches trim_bank's script, and its build step redraws it.
      - ``[[fault]]`` entries: ``return_gate`` fails at slow_cold (5108 Ohm);
        the missing bank via fails LVS. The whole CI, with both drawn cells'
-       sign-offs and the faults, took 14 min on a clean clone.
+       sign-offs, the register's flow, the model's fit, the trim bench and
+       the four faults, took 25 min on a clean clone.
