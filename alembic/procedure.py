@@ -293,7 +293,7 @@ def ramp_time(farad, conductance, drive, volts, series_ohm):
     """Time for a node pre-charged to vcm to move by volts.
 
     The node holds farad with conductance to vcm, and series_ohm stands for the
-    lead in front of the MIM. Once the lead's own time constant has passed, the
+    phase-lead resistor in front of the MIM. Once that resistor's own time constant has passed, the
     node follows (J/G)(1 - e^(-G t/C')) + J R e^(-G t/C') with C' = C (1 + G R),
     where J is the drive and R the series share.
     """
@@ -518,9 +518,9 @@ def damping_line(rhobb, bank1, bank2):
 
 
 def series_share(lead_ohm, mim_farad, total_farad):
-    """Effective series resistance of a lead behind part of a node's capacitance.
+    """Effective series resistance of a phase-lead resistor behind part of a node's capacitance.
 
-    Long after the lead's own time constant, a ramp into the node runs
+    Long after the resistor's own time constant, a ramp into the node runs
     I * lead * (mim / total)^2 above the ramp of the total capacitance alone.
     """
     return lead_ohm * (mim_farad / total_farad) ** 2
@@ -590,7 +590,7 @@ def extract(readings, path="readings"):
     raw = {key: slope for key, (slope, _) in slopes.items()}
     corrected, banks, intercept, slope = correct_for_leakage(raw, 0.0)
 
-    # The lead terms need the resistor factor and the leakage correction needs
+    # The phase-lead terms need the resistor factor and the leakage correction needs
     # node B's conductance, so the charges and the correction are solved in turn.
     for _ in range(3):
         resistor_factor = (banks[0].span() + banks[1].span()) / (2 * BANK_SPAN_OHM)
