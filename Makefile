@@ -26,17 +26,17 @@ bench: models register
 # Outside CI: the crossings that the ranges allow, recorded failures and all
 CROSSING_BENCHES := channel thd noise tia_loop vcm_loop follower_loop startup ccii zstep trim_bank bias test_mux opamp
 
-crossings: layout
+crossings: layout models
 	-signoff sim crossings/alembic_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings
 	$(PYTHON) tools/record_crossings.py build/crossings runs/crossings.md
 
 # Outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source
-reach: layout
+reach: layout models
 	-signoff sim crossings/alembic_reach.toml reach --samples 0 --out build/reach
 	$(PYTHON) tools/record_crossings.py build/reach runs/bank_reach.md reach
 
 # Outside CI: the corner's drift with the code held, at 1.8 V
-drift: layout
+drift: layout models
 	mkdir -p build/drift
 	signoff sim crossings/alembic_reach.toml channel --corner tt --at temp=-40,27,125 \
 	    --samples 0 --out build/drift/tt > build/drift/run.log
@@ -48,7 +48,7 @@ drift: layout
 
 # Outside CI: the output noise's sources ranked at one corner and code
 CODE ?= 0
-contributors: layout
+contributors: layout models
 	$(PYTHON) tools/noise_contributors.py --corner $(CORNER) --code $(CODE)
 
 # Control register: its Icarus testbench and its run through the kit's flow
@@ -95,13 +95,13 @@ ccii:
 # Results tables of the README and the datasheet, schematic and extracted
 RESULT_BENCHES := channel supply thd noise tia_loop vcm_loop follower_loop startup power ccii zstep
 
-results: layout
+results: layout models
 	-signoff sim $(CONFIG) $(RESULT_BENCHES) --schematic --samples 0 --out build/results/schematic
 	-signoff sim $(CONFIG) $(RESULT_BENCHES) --samples 0 --out build/results/extracted
 	$(PYTHON) tools/results_table.py build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv
 
 # Datasheet curves from the extracted channel at tt, committed under doc/
-plots: layout
+plots: layout models
 	$(PYTHON) tools/datasheet_plots.py --corner tt
 
 # Layout pictures for the datasheet, committed under doc/
