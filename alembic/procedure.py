@@ -55,6 +55,7 @@ CHARGE_FORCE_MIN_A   = 0.2e-6
 FORCE_SPAN_MIN_A     = 0.5e-6
 SENSE_RANGE_V        = (0.0, 1.89)
 STEP_RANGE_V         = (0.01, 0.3)
+LEAD_RANGE_V         = (0.0, 0.1)
 TIME_RANGE_S         = (1e-8, 1e-3)
 RHO_RANGE_OHM        = (4e3, 25e3)
 DAMPING_RANGE        = (0.8, 1.25)
@@ -72,7 +73,7 @@ DC_STATES = {
 CHARGE_STATES = {3: "C1 charge", 4: "C2 charge", 5: "pin-line charge"}
 
 DC_FIELDS     = ("tsel", "code1", "code2", "force", "sense")
-CHARGE_FIELDS = ("tsel", "code1", "code2", "force", "step", "time")
+CHARGE_FIELDS = ("tsel", "code1", "code2", "force", "lead", "step", "time")
 
 
 class ProcedureError(ValueError):
@@ -91,6 +92,7 @@ class Reading:
     code2: int
     force: float
     sense: float = math.nan
+    lead: float = math.nan
     step: float = math.nan
     time: float = math.nan
 
@@ -169,8 +171,11 @@ def parse_line(text, path, number):
         check_range(abs(reading.force), (CHARGE_FORCE_MIN_A, FORCE_MAX_A), f"{where}: |force|", "A")
         check_range(abs(reading.step), STEP_RANGE_V, f"{where}: |step|", "V")
         check_range(reading.time, TIME_RANGE_S, f"{where}: time", "s")
+        check_range(abs(reading.lead), LEAD_RANGE_V, f"{where}: |lead|", "V")
         if math.copysign(1, reading.step) != math.copysign(1, reading.force):
             raise ProcedureError(f"{where}: charge sign of step={reading.step:g} disagrees with the force")
+        if reading.lead and math.copysign(1, reading.lead) != math.copysign(1, reading.step):
+            raise ProcedureError(f"{where}: charge sign of lead={reading.lead:g} disagrees with the step")
     return reading
 
 
@@ -289,25 +294,33 @@ def stretch(ratio):
     return -math.log1p(-ratio) / ratio
 
 
-def ramp_time(farad, conductance, drive, volts, series_ohm):
-    """Time for a node pre-charged to vcm to move by volts.
+def ramp_time(farad, conductance, drive, volts, series_ohm, lead=0.0):
+    """Time for a node pre-charged to vcm to move from lead to lead + volts.
 
     The node holds farad with conductance to vcm, and series_ohm stands for the
     phase-lead resistor in front of the MIM. Once that resistor's own time constant has passed, the
     node follows (J/G)(1 - e^(-G t/C')) + J R e^(-G t/C') with C' = C (1 + G R),
-    where J is the drive and R the series share.
+    where J is the drive and R the series share. Timed from the release
+    (lead = 0), the ramp gains the step J R at once; timed from a first
+    crossing at lead, past that resistor's time constant, the step drops out.
     """
-    if drive == 0 or volts / drive <= 0 or conductance * volts / drive >= 1:
+    end = lead + volts
+    if drive == 0 or end / drive <= 0 or conductance * end / drive >= 1:
         return math.inf
     slow = farad * (1 + conductance * series_ohm)
-    return slow * (volts / drive * stretch(conductance * volts / drive)
-                   - series_ohm * stretch(conductance * series_ohm))
+
+    def reach(level):
+        return level / drive * stretch(conductance * level / drive)
+
+    start = reach(lead) if lead else series_ohm * stretch(conductance * series_ohm)
+    return slow * (reach(end) - start)
 
 
 def solve_charge(ramps, series_ohm, where):
     """C from each sign, leakage G and offset current from four ramps."""
     forces = numpy.array([ramp.force for ramp in ramps])
     steps = numpy.array([ramp.step for ramp in ramps])
+    leads = numpy.array([ramp.lead for ramp in ramps])
     times = numpy.array([ramp.time for ramp in ramps])
     positive = forces > 0
 
@@ -318,8 +331,9 @@ def solve_charge(ramps, series_ohm, where):
 
     def residuals(values):
         farad_positive, farad_negative, conductance, offset = values * scale
-        model = [ramp_time(farad_positive if up else farad_negative, conductance, force + offset, step, series_ohm)
-                 for up, force, step in zip(positive, forces, steps)]
+        model = [ramp_time(farad_positive if up else farad_negative, conductance, force + offset, step, series_ohm,
+                           lead)
+                 for up, force, step, lead in zip(positive, forces, steps, leads)]
         return numpy.array(model) / times - 1
 
     for _ in range(50):

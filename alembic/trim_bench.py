@@ -31,12 +31,15 @@ SENSE_LINE_FARAD = 0.5e-12
 PAD_FARAD        = 1e-12
 PRECHARGE_SECOND = 3e-6
 RAMP_MARGIN      = 1.6
+OFFSET_ALLOWED_A = 1.2e-6
 EDGE_SECOND      = 20e-9
 START_SECOND     = 0.2e-6
 TRAN_STEP        = 50e-9
 RELTOL           = 1e-4
 
-# Node totals at typical, for the length of each ramp
+# Node totals at typical, for the length of each ramp. The ramp against the
+# node's own offset current (0.75 uA at tt, 0.83 uA at ss in tsel 3) is the
+# slow one, so each window allows OFFSET_ALLOWED_A against the force.
 NODE_A_FARAD     = 28.5e-12
 NODE_B_FARAD     = 56.5e-12
 
@@ -119,6 +122,7 @@ class Plan:
     def __init__(self):
         self.lines = []
         self.names = {}
+        self.windows = {}
 
     def name(self, fields):
         key = f"reading_{len(self.names)}"
@@ -149,13 +153,16 @@ class Plan:
             for force in CHARGE_FORCES_A:
                 for force in (force, -force):
                     step = math.copysign(STEP_V, force)
-                    key = self.name(dict(tsel=tsel, code1=NOMINAL_CODE, code2=NOMINAL_CODE, force=force, step=step))
-                    end = release + EDGE_SECOND + RAMP_MARGIN * farad * (STEP_V + LEAD_V) / abs(force)
+                    lead = math.copysign(LEAD_V, force)
+                    key = self.name(dict(tsel=tsel, code1=NOMINAL_CODE, code2=NOMINAL_CODE, force=force,
+                                         lead=lead, step=step))
+                    net = abs(force) - (OFFSET_ALLOWED_A if tsel != 5 else 0.0)
+                    end = release + EDGE_SECOND + RAMP_MARGIN * farad * (STEP_V + LEAD_V) / net
+                    self.windows[key] = (release, end)
                     relay_points += [(release - 2 * EDGE_SECOND, 1), (release - EDGE_SECOND, 0),
                                      (end + EDGE_SECOND, 0), (end + 2 * EDGE_SECOND, 1)]
                     force_points += [(release, 0), (release + EDGE_SECOND, force),
                                      (end, force), (end + EDGE_SECOND, 0)]
-                    lead = math.copysign(LEAD_V, force)
                     measures += [
                         f"meas tran start_{key} find v(ats) at={release - 2 * EDGE_SECOND:g}",
                         f"let level = start_{key} + {lead:g}",
@@ -204,9 +211,17 @@ def readings_file(path, plan, names, values):
         if key not in values:
             raise BenchError(f"the readings run printed no {key} ({plan.names[key]})")
         fields = dict(plan.names[key])
+        if key in plan.windows:
+            # A crossing after the force has ended belongs to no ramp
+            release, end = plan.windows[key]
+            cross = values.get(f"cross_{key}")
+            if cross is None or not release < cross < end:
+                raise BenchError(f"ramp {key} ({plan.names[key]}) did not reach its step between "
+                                 f"{release:.4g} s and {end:.4g} s")
         if "step" in fields:
             fields["time"] = f"{values[key]:.9e}"
             fields["step"] = f"{fields['step']:+g}"
+            fields["lead"] = f"{fields['lead']:+g}"
         else:
             fields["sense"] = f"{values[key]:.9f}"
         fields["force"] = f"{fields['force']:+g}"

@@ -67,17 +67,22 @@ xret2p  x2 open2   vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17
 * Tester gates
 * ------------------------------------------------------------
 * Small and long to keep leakage and capacitance off the filter nodes. The
-* force path drops a few tens of mV at 10 uA, the sense path carries nothing.
-xfan  atf en_fa     na  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfap  atf en_fa_n   na  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbn  atf en_fb     nb  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfbp  atf en_fb_n   nb  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsan  ats en_sa     na  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsap  ats en_sa_n   na  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn  ats en_sb     nb  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbp  ats en_sb_n   nb  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn   atf en_join   ats vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjp   atf en_join_n ats vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* force path drops 26 mV (tt) to 35 mV (ss) at 10 uA. During a timed charge
+* the sense gate carries the sense line's charge and the force gate the ramp
+* current, so a resistance that moved with the ramp's level would read as
+* capacitance of one sign: the PMOS is four times the NMOS, which puts the
+* gate's resistance maximum at the pre-charge level (2.6 kOhm at tt, 3.5 kOhm
+* at ss, within 4 % and 6 % over +-0.1 V, where a 1:2 gate moves by 25 %).
+xfan  atf en_fa     na  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfap  atf en_fa_n   na  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfbn  atf en_fb     nb  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfbp  atf en_fb_n   nb  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsan  ats en_sa     na  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsap  ats en_sa_n   na  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbn  ats en_sb     nb  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsbp  ats en_sb_n   nb  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xjn   atf en_join   ats vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xjp   atf en_join_n ats vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xx1n  ats en_sx1    x1  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx1p  ats en_sx1_n  x1  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xx2n  ats en_sx2    x2  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -200,8 +200,14 @@ def ramp_time(capacitance, conductance, currents, node, step):
     return (low + high) / 2
 
 
-def charge_time(part, tsel, force, step):
-    """Timed charge of node A (tsel 3), node B (tsel 4) or the pin lines (tsel 5)."""
+def charge_time(part, tsel, force, step, lead=0.0):
+    """Timed charge of node A (tsel 3), node B (tsel 4) or the pin lines (tsel 5).
+
+    Timed from the crossing of lead to that of lead + step, or from the
+    release when lead is 0.
+    """
+    if lead:
+        return charge_time(part, tsel, force, lead + step) - charge_time(part, tsel, force, lead)
     if tsel == 5:
         capacitance = numpy.array([[part.pin_farad]])
         conductance = numpy.array([[part.pin_conductance]])
@@ -231,7 +237,7 @@ def charge_time(part, tsel, force, step):
 # Readings
 # ==============================================================================
 
-def readings(part, dc_force=2e-6, charge_forces=(2e-6, 4e-6), step=0.1,
+def readings(part, dc_force=2e-6, charge_forces=(2e-6, 4e-6), step=0.1, lead=0.01,
              sense_noise=0.0, time_noise=0.0, seed=1):
     """Lines of the readings file for the part, in the tester's order."""
     random = numpy.random.default_rng(seed)
@@ -252,9 +258,10 @@ def readings(part, dc_force=2e-6, charge_forces=(2e-6, 4e-6), step=0.1,
     for tsel in (3, 4, 5):
         for force in charge_forces:
             for sign in (1, -1):
-                time = charge_time(part, tsel, sign * force, sign * step) + random.normal(0.0, time_noise)
-                lines.append(f"tsel={tsel} code1={NOMINAL_CODE} code2={NOMINAL_CODE} "
-                             f"force={sign * force:+.6g} step={sign * step:+.6g} time={time:.9e}")
+                time = (charge_time(part, tsel, sign * force, sign * step, sign * lead)
+                        + random.normal(0.0, time_noise))
+                lines.append(f"tsel={tsel} code1={NOMINAL_CODE} code2={NOMINAL_CODE} force={sign * force:+.6g} "
+                             f"lead={sign * lead:+.6g} step={sign * step:+.6g} time={time:.9e}")
     return lines
 
 
