@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift contributors views plots results logic flow models register test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift constants contributors views plots results logic flow models register test pytest signoff clean
 
 all: test
 
@@ -45,6 +45,10 @@ drift: layout models
 	signoff sim crossings/alembic_reach.toml channel --corner ff_passives_low --at code=31 \
 	    --at temp=-40,27,125 --samples 0 --out build/drift/ff >> build/drift/run.log
 	$(PYTHON) tools/record_drift.py build/drift/run.log runs/drift.md
+
+# Outside CI: the procedure's constants from the extracted conveyors over the corners
+constants: layout models
+	$(PYTHON) tools/trim_constants.py
 
 # Outside CI: the output noise's sources ranked at one corner and code
 CODE ?= 0

@@ -221,7 +221,14 @@ def main():
         (folder / "model.spice").write_text(model_card(parameters) + f".include {BENCHES / 'conveyor_model.spice'}\n")
         model = simulate(BENCHES / "channel.sp", folder, "channel_model",
                          CONVEYOR=folder / "model.spice", **channel, **fields)
+        tia = simulate(BENCHES / "tia.sp", folder, "tia", ZP_OHM=f"{1 / parameters['g_zp']:.6g}",
+                       ZP_FARAD=f"{parameters['c_zp']:.6g}", **fields)
+        x_side = simulate(BENCHES / "x_side.sp", folder, "x_side", **fields)
         transistor = transistors.result()
+    if "tia_pole_mhz" not in tia:
+        raise FitError("the TIA run printed no tia_pole_mhz")
+    if not {"x_side_ff_1", "x_side_ff_2"} <= set(x_side):
+        raise FitError("the X-side run printed no x_side_ff_1 or x_side_ff_2")
 
     # Figures
     for name in ("r_int", "r_min", "w0", "w1", "w2", "w3", "w4"):
@@ -237,6 +244,9 @@ def main():
     print(f"bit4_ratio = {parameters['w4'] / parameters['w3']:.6g}")
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")
+    print(f"tia_pole_mhz = {tia['tia_pole_mhz']:.6g}")
+    for bank in (1, 2):
+        print(f"x_side_ff_{bank} = {x_side[f'x_side_ff_{bank}']:.6g}")
 
     transistor, model = corners(transistor, codes), corners(model, codes)
     for code in codes:

@@ -33,21 +33,28 @@ BITS                 = 5
 CODES                = 1 << BITS
 READ_CODES           = (0, 1, 2, 4, 8, 16, 31)
 
-# Passives at typical, from filter_core and trim_bank
+# Passives at typical, from filter_core
 LEAD_A_OHM           = 700.0
 LEAD_B_OHM           = 450.0
 MIM_A_FARAD          = 25.0e-12
 MIM_B_FARAD          = 55.5e-12
-NODE_B_DEVICE_FARAD  = 0.5e-12
-BANK_SPAN_OHM        = 31 * 205.0
 
-# The conveyors' lag and the TIA's pole belong to the extracted conveyors at
-# typical, and the trim bench sets them from there. Until then the lag is the
-# one with which this model, without the leads, raises Q at code 13 by 0.036,
-# close to filter_core's note (0.707 to about 0.74), and the pole is
-# tia_feedback's 3 MHz.
-CONVEYOR_LAG_SECOND  = math.tan(math.radians(3.5)) / (2 * math.pi * TARGET_HZ)
-TIA_POLE_HZ          = 3.0e6
+# Constants of the extracted conveyors and TIA at tt and 27 C, from the model
+# bench (alembic/model_fit.py) and recorded with their spread over the process
+# corners in runs/trim_constants.md (make constants). The bank's span is in
+# rho units, R/(x_gain a), the bits' sum that the DC readings give at tt. With
+# its return open, a conveyor's X side rides on its Y node, and what charges it
+# comes out of Z-: each timed charge reads X_SIDE_FARAD that the closed loop
+# does not see (node A through conveyor 1's Z-, node B through conveyor 2's Z-
+# and node A's hold by conveyor 1). Node B's devices, for the MIM factor, are
+# the tt part's C2 reading less its MIM.
+BANK_SPAN_OHM        = 6850.0
+X_SIDE_FARAD         = 1.2e-12
+NODE_B_DEVICE_FARAD  = 1.4e-12
+LAG_X_SECOND         = 5.66e-9
+LAG_ZP_SECOND        = 22.3e-9
+LAG_ZN_SECOND        = 38.0e-9
+TIA_POLE_HZ          = 2.21e6
 
 # Reading ranges
 FORCE_MAX_A          = 8e-6
@@ -398,7 +405,8 @@ class Biquad:
 
     rho0 = R2/a2n, rho1 = R1/a1p and damping = a1n/a1p. Node A carries
     node_a_farad in all, mim_a_farad of it behind lead_a_ohm, and likewise
-    node B. Each conveyor lags its Z outputs by one pole, and the TIA adds one.
+    node B. Each X current lags its Y node by one pole and each Z output its X
+    current by another; the TIA adds one.
     """
     rho0: float
     rho1: float
@@ -411,7 +419,9 @@ class Biquad:
     mim_b_farad: float
     lead_a_ohm: float
     lead_b_ohm: float
-    lag_second: float = CONVEYOR_LAG_SECOND
+    lag_x_second: float = LAG_X_SECOND
+    lag_zp_second: float = LAG_ZP_SECOND
+    lag_zn_second: float = LAG_ZN_SECOND
     tia_pole_hz: float = TIA_POLE_HZ
 
 
@@ -420,26 +430,38 @@ def node_admittance(s, conductance, farad, mim_farad, lead_ohm):
 
 
 def response(biquad, frequency):
-    """Vout/Iin against its DC value at the frequencies given, in Hz."""
+    """Vout/Iin against its DC value at the frequencies given, in Hz.
+
+    Each X current lags its Y node by one pole and each Z output its X
+    current by another, so the damping path (conveyor 1's Z-) carries
+    lag_x lag_zn, the loop lag_x^2 lag_zn lag_zp and the output, through
+    conveyor 2's Z+, the TIA's pole as well.
+    """
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
-    lag = 1 / (1 + s * biquad.lag_second)
+    lag_x = 1 / (1 + s * biquad.lag_x_second)
+    lag_p = 1 / (1 + s * biquad.lag_zp_second)
+    lag_n = 1 / (1 + s * biquad.lag_zn_second)
     node_a = node_admittance(s, biquad.node_a_conductance, biquad.node_a_farad,
                              biquad.mim_a_farad, biquad.lead_a_ohm)
     node_b = node_admittance(s, biquad.node_b_conductance, biquad.node_b_farad,
                              biquad.mim_b_farad, biquad.lead_b_ohm)
-    denominator = biquad.rho0 * node_b * (biquad.damping * lag + biquad.rho1 * node_a) + lag ** 2
+    denominator = (biquad.rho0 * node_b * (biquad.damping * lag_x * lag_n + biquad.rho1 * node_a)
+                   + lag_x ** 2 * lag_n * lag_p)
     tia = 1 / (1 + s / (2 * math.pi * biquad.tia_pole_hz))
     at_dc = 1 / (biquad.rho0 * biquad.node_b_conductance
                  * (biquad.damping + biquad.rho1 * biquad.node_a_conductance) + 1)
-    return lag ** 2 / denominator * tia / at_dc
+    return lag_x ** 2 * lag_p ** 2 / denominator * tia / at_dc
 
 
 def dominant_pair(biquad):
     """The two slowest poles of the loop, in rad/s, from its denominator."""
     # Polynomials in s / (2 pi TARGET_HZ), lowest power first, to keep the
-    # coefficients near one.
+    # coefficients near one. The denominator above times the lags' and
+    # leads' own denominators.
     unit = 2 * math.pi * TARGET_HZ
-    lag = [1.0, biquad.lag_second * unit]
+    lag_x = [1.0, biquad.lag_x_second * unit]
+    lag_p = [1.0, biquad.lag_zp_second * unit]
+    lag_n = [1.0, biquad.lag_zn_second * unit]
     lead_a = [1.0, biquad.lead_a_ohm * biquad.mim_a_farad * unit]
     lead_b = [1.0, biquad.lead_b_ohm * biquad.mim_b_farad * unit]
     node_a = polynomial.polyadd(
@@ -448,8 +470,10 @@ def dominant_pair(biquad):
     node_b = polynomial.polyadd(
         polynomial.polymul([biquad.node_b_conductance, (biquad.node_b_farad - biquad.mim_b_farad) * unit], lead_b),
         [0.0, biquad.mim_b_farad * unit])
-    inner = polynomial.polyadd(biquad.damping * polynomial.polymul(lag, lead_a),
-                               biquad.rho1 * polynomial.polymul(node_a, polynomial.polymul(lag, lag)))
+    inner = polynomial.polyadd(
+        biquad.damping * polynomial.polymul(polynomial.polymul(lag_x, lag_p), lead_a),
+        biquad.rho1 * polynomial.polymul(node_a, polynomial.polymul(polynomial.polymul(lag_x, lag_x),
+                                                                    polynomial.polymul(lag_n, lag_p))))
     denominator = polynomial.polyadd(biquad.rho0 * polynomial.polymul(node_b, inner),
                                      polynomial.polymul(lead_a, lead_b))
     roots = polynomial.polyroots(denominator)
@@ -554,7 +578,7 @@ def measure_capacitors(readings, resistor_factor, path):
         share_a = series_share(LEAD_A_OHM * resistor_factor, MIM_A_FARAD * capacitor_factor, total_a)
         share_b = series_share(LEAD_B_OHM * resistor_factor, MIM_B_FARAD * capacitor_factor, total_b)
 
-    c1, c2 = total_a - pins, total_b - pins
+    c1, c2 = total_a - pins - X_SIDE_FARAD, total_b - pins - X_SIDE_FARAD
     check_range(c1, C1_RANGE_FARAD, f"{path}: C1 charge: C1", "F")
     check_range(c2, C2_RANGE_FARAD, f"{path}: C2 charge: C2", "F")
     leakage_a, leakage_b = conductance_a - pin_conductance, conductance_b - pin_conductance

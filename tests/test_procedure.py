@@ -79,9 +79,9 @@ def test_cases_are_the_generators_output():
 
 def test_typical_part_known_answer():
     result = procedure.trim(str(TYPICAL))
-    assert (result.code1, result.code2) == (15, 13)
-    assert result.corner_hz == pytest.approx(398.13e3, abs=20)
-    assert result.quality == pytest.approx(0.7080, abs=2e-4)
+    assert (result.code1, result.code2) == (13, 12)
+    assert result.corner_hz == pytest.approx(398.99e3, abs=20)
+    assert result.quality == pytest.approx(0.7086, abs=2e-4)
 
     # The part's own model, searched over every pair, agrees
     code1, code2, corner = synthetic_part.best_codes(SyntheticPart())
@@ -94,8 +94,8 @@ def test_typical_part_readout():
     readout = procedure.trim(str(TYPICAL)).part
     assert readout.c1 == pytest.approx(part.c1(), rel=3e-4)
     assert readout.c2 == pytest.approx(part.c2(), rel=3e-4)
-    assert readout.bank2.value(13) == pytest.approx(part.x_path_ohm(2, 13) / part.gain_2n, rel=1e-4)
-    assert readout.bank1.value(13) == pytest.approx(part.x_path_ohm(1, 13) / part.gain_1p, rel=1e-4)
+    assert readout.bank2.value(13) == pytest.approx(part.x_path_ohm(2, 13) / (part.x_gain * part.gain_2n), rel=1e-4)
+    assert readout.bank1.value(13) == pytest.approx(part.x_path_ohm(1, 13) / (part.x_gain * part.gain_1p), rel=1e-4)
     assert readout.damping == pytest.approx(part.gain_1n / part.gain_1p, abs=1e-5)
     assert readout.node_b_conductance == pytest.approx(part.node_b_conductance, rel=0.02)
     assert readout.resistor_factor == pytest.approx(1.0, abs=0.01)
@@ -108,7 +108,8 @@ def test_biquad_matches_state_space(code1, code2):
     lead_a, lead_b = part.lead_ohm()
     mim_a, mim_b = part.mim_farad()
     biquad = procedure.Biquad(
-        rho0=part.x_path_ohm(2, code2) / part.gain_2n, rho1=part.x_path_ohm(1, code1) / part.gain_1p,
+        rho0=part.x_path_ohm(2, code2) / (part.x_gain * part.gain_2n),
+        rho1=part.x_path_ohm(1, code1) / (part.x_gain * part.gain_1p),
         damping=part.gain_1n / part.gain_1p, node_a_conductance=part.node_a_conductance,
         node_b_conductance=part.node_b_conductance, node_a_farad=part.c1(), node_b_farad=part.c2(),
         mim_a_farad=mim_a, mim_b_farad=mim_b, lead_a_ohm=lead_a, lead_b_ohm=lead_b)
@@ -303,9 +304,9 @@ def test_command_prints_codes_and_leaves_input(tmp_path):
     run = run_procedure(TYPICAL)
     assert run.returncode == 0, run.stderr
     values = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert (values["code1"], values["code2"]) == ("15", "13")
-    assert math.isclose(float(values["f3db_khz"]), 398.13, abs_tol=0.02)
-    assert math.isclose(float(values["q"]), 0.708, abs_tol=2e-3)
+    assert (values["code1"], values["code2"]) == ("13", "12")
+    assert math.isclose(float(values["f3db_khz"]), 398.99, abs_tol=0.02)
+    assert math.isclose(float(values["q"]), 0.709, abs_tol=2e-3)
     assert hashlib.sha256(TYPICAL.read_bytes()).hexdigest() == before
 
 

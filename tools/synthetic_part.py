@@ -19,16 +19,21 @@ from alembic import procedure  # noqa: E402
 # Design values at typical, from filter_core and trim_bank
 # ==============================================================================
 
-UNIT_OHM        = 851.0
+# The unit puts the bits' sum, read as rho with the gates' 50 Ohm and the
+# typical gains, at the procedure's BANK_SPAN_OHM
+UNIT_OHM        = 876.0
 SEGMENT_UNITS   = (0.25, 0.5, 1.0, 2.0, 4.0)
 FLOOR_UNITS     = 5
 EXTRA_OHM       = {1: 600.0, 2: 851.0}
-DEVICE_FARAD    = 0.5e-12
+DEVICE_A_FARAD  = 0.5e-12
+DEVICE_B_FARAD  = procedure.NODE_B_DEVICE_FARAD - procedure.X_SIDE_FARAD
 VCM_V           = 0.9
 NOMINAL_CODE    = 13
 
-# State vector of the channel
-NODE_A, MIM_A, NODE_B, MIM_B, LAG_1, LAG_2 = range(6)
+# State vector of the channel: node and MIM voltages, each conveyor's X
+# current and the Z outputs' lagged copies of it
+NODE_A, MIM_A, NODE_B, MIM_B, X_1, X_2, ZN_1, ZP_1, ZN_2 = range(9)
+STATES = 9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,7 +55,10 @@ class SyntheticPart:
     gain_1n: float = 0.9947
     gain_2p: float = 0.9955
     gain_2n: float = 0.9947
-    lag_second: float = procedure.CONVEYOR_LAG_SECOND
+    x_gain: float = 0.9624
+    lag_x_second: float = procedure.LAG_X_SECOND
+    lag_zp_second: float = procedure.LAG_ZP_SECOND
+    lag_zn_second: float = procedure.LAG_ZN_SECOND
     tia_pole_hz: float = procedure.TIA_POLE_HZ
 
     # Leakage and offsets
@@ -59,6 +67,9 @@ class SyntheticPart:
     offset_a: float = 0.3e-6
     offset_b: float = -0.2e-6
     sense_offset: float = 1.2e-3
+
+    # X side that rides on the timed node with the returns open
+    x_side_farad: float = procedure.X_SIDE_FARAD
 
     # Tester's pin lines
     pin_farad: float = 30e-12
@@ -80,10 +91,10 @@ class SyntheticPart:
         return procedure.MIM_A_FARAD * self.capacitor_factor, procedure.MIM_B_FARAD * self.capacitor_factor
 
     def c1(self):
-        return self.mim_farad()[0] + DEVICE_FARAD + self.source_farad
+        return self.mim_farad()[0] + DEVICE_A_FARAD + self.source_farad
 
     def c2(self):
-        return self.mim_farad()[1] + DEVICE_FARAD
+        return self.mim_farad()[1] + DEVICE_B_FARAD
 
 
 # ==============================================================================
@@ -96,9 +107,10 @@ def channel_matrices(part, code1, code2, pins_on_a=0.0, pins_on_b=0.0):
     mim_a, mim_b = part.mim_farad()
     r1, r2 = part.x_path_ohm(1, code1), part.x_path_ohm(2, code2)
 
-    capacitance = numpy.diag([DEVICE_FARAD + part.source_farad + pins_on_a, mim_a,
-                              DEVICE_FARAD + pins_on_b, mim_b, part.lag_second, part.lag_second])
-    conductance = numpy.zeros((6, 6))
+    capacitance = numpy.diag([DEVICE_A_FARAD + part.source_farad + pins_on_a, mim_a,
+                              DEVICE_B_FARAD + pins_on_b, mim_b, part.lag_x_second, part.lag_x_second,
+                              part.lag_zn_second, part.lag_zp_second, part.lag_zn_second])
+    conductance = numpy.zeros((STATES, STATES))
     for node, mim, lead in ((NODE_A, MIM_A, lead_a), (NODE_B, MIM_B, lead_b)):
         conductance[node, node] += 1 / lead
         conductance[node, mim] -= 1 / lead
@@ -108,15 +120,18 @@ def channel_matrices(part, code1, code2, pins_on_a=0.0, pins_on_b=0.0):
     conductance[NODE_B, NODE_B] += part.node_b_conductance
 
     # Z- of both conveyors on node A, Z+ of conveyor 1 on node B
-    conductance[NODE_A, LAG_1] += part.gain_1n
-    conductance[NODE_A, LAG_2] += part.gain_2n
-    conductance[NODE_B, LAG_1] -= part.gain_1p
+    conductance[NODE_A, ZN_1] += part.gain_1n
+    conductance[NODE_A, ZN_2] += part.gain_2n
+    conductance[NODE_B, ZP_1] -= part.gain_1p
 
-    # Each X current follows its Y node through one pole
-    conductance[LAG_1, LAG_1] = 1.0
-    conductance[LAG_1, NODE_A] = -1 / r1
-    conductance[LAG_2, LAG_2] = 1.0
-    conductance[LAG_2, NODE_B] = -1 / r2
+    # Each X current follows its Y node through one pole, each Z output its X
+    # current through another
+    for x_state, node, r in ((X_1, NODE_A, r1), (X_2, NODE_B, r2)):
+        conductance[x_state, x_state] = 1.0
+        conductance[x_state, node] = -part.x_gain / r
+    for z_state, x_state in ((ZN_1, X_1), (ZP_1, X_1), (ZN_2, X_2)):
+        conductance[z_state, z_state] = 1.0
+        conductance[z_state, x_state] = -1.0
     return capacitance, conductance
 
 
@@ -124,7 +139,7 @@ def dc_sense(part, tsel, code1, code2, force):
     """Voltage at ats for a DC reading with force into atf."""
     force_node, sense_node = {0: (NODE_A, NODE_B), 1: (NODE_B, NODE_A), 2: (NODE_B, NODE_B)}[tsel]
     _, conductance = channel_matrices(part, code1, code2)
-    currents = numpy.zeros(6)
+    currents = numpy.zeros(STATES)
     currents[NODE_A] += part.offset_a
     currents[NODE_B] += part.offset_b
     currents[force_node] += force
@@ -135,13 +150,14 @@ def dc_sense(part, tsel, code1, code2, force):
 def transfer(part, code1, code2, frequency):
     """Vout/Iin at the frequencies given, against its DC value."""
     capacitance, conductance = channel_matrices(part, code1, code2)
-    drive = numpy.zeros(6)
+    drive = numpy.zeros(STATES)
     drive[NODE_A] = 1.0
 
     def at(hertz):
         s = 2j * math.pi * hertz
         state = numpy.linalg.solve(s * capacitance + conductance, drive)
-        return part.gain_2p * state[LAG_2] / (1 + s / (2 * math.pi * part.tia_pole_hz))
+        output = part.gain_2p * state[X_2] / (1 + s * part.lag_zp_second)
+        return output / (1 + s / (2 * math.pi * part.tia_pole_hz))
 
     return numpy.array([at(hertz) for hertz in numpy.atleast_1d(frequency)]) / at(0.0)
 
@@ -217,15 +233,15 @@ def charge_time(part, tsel, force, step, lead=0.0):
     mim_a, mim_b = part.mim_farad()
     if tsel == 3:
         # Both returns open, node B held, so node A sees only its offset
-        device, mim, lead = DEVICE_FARAD + part.source_farad, mim_a, lead_a
+        device, mim, lead = DEVICE_A_FARAD + part.source_farad + part.x_side_farad, mim_a, lead_a
         leakage, steady = part.node_a_conductance, part.offset_a
     else:
         # Return 1 closed: conveyor 1's damping holds node A and its Z+ feeds
         # node B a constant current
         r1 = part.x_path_ohm(1, NOMINAL_CODE)
-        rest_a = part.offset_a / (part.node_a_conductance + part.gain_1n / r1)
-        device, mim, lead = DEVICE_FARAD, mim_b, lead_b
-        leakage, steady = part.node_b_conductance, part.offset_b + part.gain_1p * rest_a / r1
+        rest_a = part.offset_a / (part.node_a_conductance + part.x_gain * part.gain_1n / r1)
+        device, mim, lead = DEVICE_B_FARAD + part.x_side_farad, mim_b, lead_b
+        leakage, steady = part.node_b_conductance, part.offset_b + part.x_gain * part.gain_1p * rest_a / r1
 
     capacitance = numpy.diag([device + part.pin_farad, mim])
     conductance = numpy.array([[leakage + part.pin_conductance + 1 / lead, -1 / lead],

@@ -1,0 +1,46 @@
+* TIA transimpedance pole testbench
+* ==============================================================================
+* tia.sp    Phase of the TIA's transimpedance at 400 kHz, as one pole
+* ==============================================================================
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/tia_feedback.spice
+
+* ------------------------------------------------------------------------------
+* Supply, bias and reference as in the channel
+* ------------------------------------------------------------------------------
+vsupply vdd    0      {vdd}
+bbias   0      ibias  i = 10u*(temper + 273.15)/300.15
+rbias   ibias  0      10meg
+cbias   ibias  0      1p
+xbias   vdd 0 ibias vbn vbp vbnc vbpc                                    bias
+xbuf    vdd 0 vbn vbp vref vcm                                           vcm_buffer
+xcref1  vref   0      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref2  vref   0      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ------------------------------------------------------------------------------
+* TIA with conveyor 2's Z+ output on its input and the ADC on its output
+* ------------------------------------------------------------------------------
+xtia    vdd 0 vref tin vout vbn vbp                                      opamp
+xfb     0 vout tin                                                       tia_feedback
+izp     0      tin    dc 0 ac 1
+rzp     tin    vref   $ZP_OHM
+czp     tin    0      $ZP_FARAD
+cw_tin  tin    0      40f
+cw_vout vout   0      150f
+cadc    vout   0      5p
+
+.control
+set num_threads=1
+op
+ac lin 1 400k 400k
+* vout = -Rf/(1 + s/wp) x I: the phase behind -Rf is the pole's
+let lag_rad = -ph(-v(vout))
+let tia_phase_deg = lag_rad*180/pi
+let tia_pole_mhz = 0.4/tan(lag_rad)
+let tia_ohm = mag(v(vout))
+print tia_phase_deg tia_pole_mhz tia_ohm
+.endc
+
+.end
