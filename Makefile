@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift constants contributors views plots results logic flow models register test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift trim-crossings constants contributors views plots results logic flow models register test pytest signoff clean
 
 all: test
 
@@ -45,6 +45,11 @@ drift: layout models
 	signoff sim crossings/alembic_reach.toml channel --corner ff_passives_low --at code=31 \
 	    --at temp=-40,27,125 --samples 0 --out build/drift/ff >> build/drift/run.log
 	$(PYTHON) tools/record_drift.py build/drift/run.log runs/drift.md
+
+# Outside CI: the production trim at the crossings, misses included
+trim-crossings: layout models
+	-signoff sim crossings/alembic_trim.toml trim --samples 0 --out build/trim_crossings
+	$(PYTHON) tools/record_crossings.py build/trim_crossings runs/trim_crossings.md trim
 
 # Outside CI: the procedure's constants from the extracted conveyors over the corners
 constants: layout models

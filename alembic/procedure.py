@@ -5,9 +5,11 @@
 
 The readings file holds one reading a line as whitespace-separated fields
 `tsel`, `code1`, `code2` and `force` (the current into atf, in A), then `sense`
-(the voltage at ats, in V) in tsel 0 to 2, or `step` (the signed move of ats
-from vcm, in V) and `time` (in s) in tsel 3 to 5, for example
-`tsel=0 code1=13 code2=8 force=-2e-06 sense=0.8812`. Every DC reading is a pair
+(the voltage at ats, in V) in tsel 0 to 2, or `lead`, `step` and `time` in
+tsel 3 to 5: the ramp is timed from the crossing of vcm + lead to that of
+vcm + lead + step (both signed, in V), and `time` is in s. For example
+`tsel=0 code1=13 code2=8 force=-2e-06 sense=0.8812` or
+`tsel=3 code1=13 code2=13 force=+2e-06 lead=+0.04 step=+0.1 time=2.61e-06`. Every DC reading is a pair
 of lines at two forced currents, and every timed charge is four lines at two
 magnitudes of both signs. Text after # is a comment.
 """
@@ -333,8 +335,12 @@ def solve_charge(ramps, series_ohm, where):
 
     # pF, pF, uS, uA
     scale = numpy.array([1e-12, 1e-12, 1e-6, 1e-6])
-    guess = numpy.mean(numpy.abs(forces) * times / numpy.abs(steps)) / 1e-12
-    unknowns = numpy.array([guess, guess, 0.0, 0.0])
+
+    # Start from the leakless solution: force x time = C x step - offset x time,
+    # linear in each sign's C and the offset current
+    design = numpy.column_stack([numpy.where(positive, steps, 0.0), numpy.where(positive, 0.0, steps), -times])
+    start, *_ = numpy.linalg.lstsq(design, forces * times, rcond=None)
+    unknowns = numpy.array([start[0] / 1e-12, start[1] / 1e-12, 0.0, start[2] / 1e-6])
 
     def residuals(values):
         farad_positive, farad_negative, conductance, offset = values * scale
@@ -357,6 +363,12 @@ def solve_charge(ramps, series_ohm, where):
             change = numpy.linalg.solve(jacobian, -error)
         except numpy.linalg.LinAlgError:
             break
+        # Halve the step until the residual falls, so that no ramp is pushed past its reach
+        for _ in range(30):
+            trial = residuals(unknowns + change)
+            if numpy.all(numpy.isfinite(trial)) and numpy.sum(trial ** 2) <= numpy.sum(error ** 2):
+                break
+            change = change / 2
         unknowns = unknowns + change
         if numpy.max(numpy.abs(change)) < 1e-10 * max(abs(unknowns[0]), 1.0):
             error = residuals(unknowns)

@@ -25,7 +25,7 @@ NOMINAL_CODE     = 13
 DC_FORCE_A       = 2e-6
 CHARGE_FORCES_A  = (2e-6, 4e-6)
 STEP_V           = 0.1
-LEAD_V           = 0.01
+LEAD_V           = 0.04
 FORCE_LINE_FARAD = 2e-12
 SENSE_LINE_FARAD = 0.5e-12
 PAD_FARAD        = 1e-12
@@ -34,7 +34,7 @@ RAMP_MARGIN      = 1.6
 OFFSET_ALLOWED_A = 1.2e-6
 EDGE_SECOND      = 20e-9
 START_SECOND     = 0.2e-6
-TRAN_STEP        = 50e-9
+TRAN_STEP        = 200e-9
 RELTOL           = 1e-4
 
 # Node totals at typical, for the length of each ramp. The ramp against the
@@ -46,7 +46,10 @@ NODE_B_FARAD     = 56.5e-12
 # Each ramp is timed between two crossings of ats, LEAD_V and LEAD_V + STEP_V
 # from its pre-charged level, so that the lag of the pin lines behind the
 # force and sense gates drops out. Timed from the force edge, that lag differs
-# between the two signs by a few ns.
+# between the two signs by a few ns. The 40 mV lead also lets node A's hold
+# settle in tsel 4 (rho1 C1, about 0.3 us), which takes up conveyor 2's X-side
+# current: with a 10 mV lead the two signs of C2 disagreed by 0.3 % at tt and
+# by 0.51 % on one mismatch sample with 5 pF of source.
 TIMED_STATES     = (3, 4, 5)
 
 
@@ -137,6 +140,36 @@ class Plan:
             self.lines += [f"alter @iforce[dc] = {force:g}", "op", f"let {key} = v(ats)", f"print {key}"]
         self.lines += ["alter @iforce[dc] = 0", ""]
 
+    def ramps(self, tsel, farad, release):
+        """Four ramps into a node of farad from release on, each after a fresh pre-charge.
+
+        Returns the force and relay waveforms, the measures and the time at
+        which the last pre-charge ends."""
+        force_points, relay_points, measures = [(0, 0)], [(0, 1)], []
+        for force in CHARGE_FORCES_A:
+            for force in (force, -force):
+                step = math.copysign(STEP_V, force)
+                lead = math.copysign(LEAD_V, force)
+                key = self.name(dict(tsel=tsel, code1=NOMINAL_CODE, code2=NOMINAL_CODE, force=force,
+                                     lead=lead, step=step))
+                net = abs(force) - (OFFSET_ALLOWED_A if tsel != 5 else 0.0)
+                end = release + EDGE_SECOND + RAMP_MARGIN * farad * (STEP_V + LEAD_V) / net
+                self.windows[key] = (release, end)
+                relay_points += [(release - 2 * EDGE_SECOND, 1), (release - EDGE_SECOND, 0),
+                                 (end + EDGE_SECOND, 0), (end + 2 * EDGE_SECOND, 1)]
+                force_points += [(release, 0), (release + EDGE_SECOND, force),
+                                 (end, force), (end + EDGE_SECOND, 0)]
+                measures += [
+                    f"meas tran start_{key} find v(ats) at={release - 2 * EDGE_SECOND:g}",
+                    f"let level = start_{key} + {lead:g}",
+                    f"meas tran leave_{key} when v(ats)=level td={release:g} cross=1",
+                    f"let level = start_{key} + {lead + step:g}",
+                    f"meas tran cross_{key} when v(ats)=level td={release:g} cross=1",
+                    f"let {key} = cross_{key} - leave_{key}",
+                    f"print {key}"]
+                release = end + 2 * EDGE_SECOND + PRECHARGE_SECOND
+        return force_points, relay_points, measures, release
+
     def charges(self, source_farad):
         """One transient for each timed state, its ramps each from a fresh pre-charge.
 
@@ -144,40 +177,22 @@ class Plan:
         not, since no capacitor bears on an operating point.
         """
         before = len(self.names)
-        pins = 2 * PAD_FARAD + FORCE_LINE_FARAD + SENSE_LINE_FARAD
         self.lines += [f"alter csource = {source_farad:g}", "alter @vrelay[dc] = 1"]
         for tsel in TIMED_STATES:
-            farad = {3: NODE_A_FARAD + source_farad + pins, 4: NODE_B_FARAD + pins, 5: pins}[tsel]
-            force_points, relay_points, measures = [(0, 0)], [(0, 1)], []
-            release = START_SECOND
-            for force in CHARGE_FORCES_A:
-                for force in (force, -force):
-                    step = math.copysign(STEP_V, force)
-                    lead = math.copysign(LEAD_V, force)
-                    key = self.name(dict(tsel=tsel, code1=NOMINAL_CODE, code2=NOMINAL_CODE, force=force,
-                                         lead=lead, step=step))
-                    net = abs(force) - (OFFSET_ALLOWED_A if tsel != 5 else 0.0)
-                    end = release + EDGE_SECOND + RAMP_MARGIN * farad * (STEP_V + LEAD_V) / net
-                    self.windows[key] = (release, end)
-                    relay_points += [(release - 2 * EDGE_SECOND, 1), (release - EDGE_SECOND, 0),
-                                     (end + EDGE_SECOND, 0), (end + 2 * EDGE_SECOND, 1)]
-                    force_points += [(release, 0), (release + EDGE_SECOND, force),
-                                     (end, force), (end + EDGE_SECOND, 0)]
-                    measures += [
-                        f"meas tran start_{key} find v(ats) at={release - 2 * EDGE_SECOND:g}",
-                        f"let level = start_{key} + {lead:g}",
-                        f"meas tran leave_{key} when v(ats)=level td={release:g} cross=1",
-                        f"let level = start_{key} + {lead + step:g}",
-                        f"meas tran cross_{key} when v(ats)=level td={release:g} cross=1",
-                        f"let {key} = cross_{key} - leave_{key}",
-                        f"print {key}"]
-                    release = end + 2 * EDGE_SECOND + PRECHARGE_SECOND
+            force_points, relay_points, measures, release = self.ramps(tsel, node_farad(tsel, source_farad),
+                                                                       START_SECOND)
             self.lines += [f"* tsel {tsel}"] + pin_levels(READ_VDD, test=1, tsel=tsel)
             self.lines += [f"alter @iforce[pwl] = [ {waveform(force_points)} ]",
                            f"alter @vrelay[pwl] = [ {waveform(relay_points)} ]",
                            f"tran {TRAN_STEP:g} {release - PRECHARGE_SECOND:g}"] + measures + [""]
         self.lines += ["alter @vrelay[dc] = 0"]
         return list(self.names)[before:]
+
+
+def node_farad(tsel, source_farad):
+    """Capacitance that a timed state charges, at typical, for the length of its ramps."""
+    pins = 2 * PAD_FARAD + FORCE_LINE_FARAD + SENSE_LINE_FARAD
+    return {3: NODE_A_FARAD + source_farad + pins, 4: NODE_B_FARAD + pins, 5: pins}[tsel]
 
 
 def waveform(points):
@@ -243,7 +258,7 @@ def corner_steps(vdd, trims):
         for temp in DRIFT_TEMPS_C:
             tag = f"{label}_{temperature_label(temp)}"
             lines += [f"option temp = {temp:g}", "op", f"let temp_{tag} = v(temper_c)", f"print temp_{tag}",
-                      "ac dec 200 10k 3meg",
+                      "ac dec 100 10k 1.5meg",
                       "meas ac gain_low_db find vdb(vout) at=10k",
                       "let corner_level = gain_low_db - 3",
                       f"meas ac corner_{tag} when vdb(vout)=corner_level fall=1",
@@ -323,19 +338,23 @@ def run(folder, header, netlist, vdd):
     return figures
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Trim the channel through its test pins, then read its corner.")
-    parser.parse_args(arguments)
-    fields = environment()
-    figures = run(pathlib.Path(fields["DIR"]), fields["HEADER"], fields["NETLIST"], float(fields["VDD"]))
+def command(description, figures_of, failure):
+    """Run a command bench: parse no arguments, print its figures, exit non-zero on a BenchError."""
+    argparse.ArgumentParser(description=description).parse_args()
+    try:
+        figures = figures_of(environment())
+    except BenchError as error:
+        print(f"{failure}: {error}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
+def trim_figures(fields):
+    return run(pathlib.Path(fields["DIR"]), fields["HEADER"], fields["NETLIST"], float(fields["VDD"]))
+
+
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("Trim the channel through its test pins, then read its corner.", trim_figures,
+                     "trim bench failed"))

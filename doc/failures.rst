@@ -210,3 +210,74 @@ and its fix. Open entries say so.
    outputs still drifted towards their DC levels, and read the drift as
    overshoot. The outputs are held at DC by 10 H inductors to their loads'
    levels, and the window is short, so only the step's response is read.
+
+6. Production trim
+==================
+
+6.1 Tester gates read as a sign-dependent capacitance
+   The first trim bench runs found the charge signs of the pin lines 1.6 %
+   apart and those of C1 0.9 % apart, against the procedure's 0.5 % check,
+   with 50 ns and 2 ns time steps alike and with a 10 mV and a 50 mV lead
+   alike. The tester alone (ideal capacitors, a 5 kOhm join and its 100 MOhm
+   board leakage) fitted to 0.00 %; replacing the join gate by a resistor
+   brought the pin lines to -0.1 %. The tester gates (NMOS 1 um, PMOS 2 um)
+   had a resistance that rose by about 25 % over +-0.1 V around the
+   pre-charge level, and the sense line's charge through the sense gate and
+   the force line's through the force gate then lagged by an amount that
+   changed along the ramp, in opposite ways for the two signs. The gates are
+   now NMOS 1.5 um and PMOS 6 um, whose resistance has its maximum at the
+   pre-charge level (within 4 % at tt and 6 % at ss over +-0.1 V): pin lines
+   +0.06 %, C1 -0.01 %, C2 -0.31 % at tt.
+
+6.2 Ramps timed from a lead crossing, modelled from the release
+   The trim bench times each ramp from a crossing 10 mV past the pre-charge
+   level, while the procedure modelled the time from the release, with the
+   jump J R of the phase-lead resistor. The jump is a fixed time shift that
+   the two crossings cancel, so the model subtracted it twice over and put
+   the error into the charge signs. Each charge reading now carries its lead,
+   and the procedure models the time between the two crossings.
+
+6.3 Ramps cut short at ss
+   Node A's own offset current (0.75 uA at tt, 0.83 uA at ss in tsel 3)
+   slows the ramp against it, and at ss the -2 uA ramp needed more than its
+   window; the measure then found a crossing in the next ramp and read
+   C1 as 227 pF. Each window now allows 1.2 uA of offset, and the bench
+   fails a crossing outside its ramp's window. The procedure's fit also
+   failed at ss from its equal-capacitance start; it now starts from the
+   leakless linear solution and halves a Newton step that raises the
+   residual.
+
+6.4 Corner 8 % high after the trim: placeholder lags
+   With one 3.5 degree lag per conveyor and a 3 MHz TIA pole, the trimmed
+   typical part landed at 431 kHz for a predicted 398 kHz. The model bench's
+   fit of the extracted conveyor gives an X lag of 5.7 ns, a Z+ lag of
+   22 ns and a Z- lag of 38 ns at 400 kHz, so the damping path lags 6.3
+   degrees and the loop 10.3 degrees; the TIA's pole is 2.2 MHz. The
+   procedure now carries the three lags and the pole separately, from the
+   model bench at tt, and the bank's span in rho units (6850 Ohm, the bits'
+   sum over x_gain a_n), where the design's 31 x 205 Ohm read the tt part's
+   resistor factor as 1.078. The error fell to 3.1 % with 0 pF of source and
+   3.9 % with 5 pF at 1.8 V.
+
+6.5 Timed charges read the X side of a conveyor whose return is open
+   The remaining 3 % was in the s^2 term of the response: the test-mode
+   charges read C1 and C2 about 1.1 pF and 0.9 pF above the MIM and the
+   node's devices. With its return open, a conveyor's X node follows Y, and
+   the current that charges its X side (bank, R_min, wire and the open
+   return gate) comes out of Z-: straight into node A for C1, and for C2
+   through node A's hold by conveyor 1, which hands it to node B. A bench of
+   the extracted conveyor in its X side (benches/model/x_side.sp) reads
+   1.20 pF through Z- with the return open against the closed loop, for
+   either bank's R_min; the procedure takes it off both readings. With it
+   the response's f0 and Q from the readings agree with the channel's within
+   0.2 % and 0.1 %, and the trim error at tt fell to 0.7 % to 1.6 % over the
+   three supplies.
+
+6.6 One mismatch sample rejected for its C2 charge signs
+   With the ramps timed from a 10 mV lead crossing, seven of the eight
+   mismatch samples at tt trimmed within 2.3 %, but the eighth read C2 0.51 %
+   apart between the signs with 5 pF of source, against the 0.5 % check. In
+   tsel 4 node A is held by conveyor 1 while node B ramps, and that hold was
+   still settling when the first crossing came. The lead is now 40 mV, which
+   lets the hold settle before the timing starts. All eight samples now trim,
+   at 1.9 % to 2.6 % (trim bench at tt with 8 samples).

@@ -7,7 +7,7 @@
 .include $NETLIST
 .include $TESTER
 
-.options klu
+.options klu noopiter
 
 .control
 set num_threads=1

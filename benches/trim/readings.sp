@@ -7,7 +7,7 @@
 .include $NETLIST
 .include $TESTER
 
-.options klu reltol=$RELTOL
+.options klu noopiter reltol=$RELTOL
 
 .control
 set num_threads=1
