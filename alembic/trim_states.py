@@ -1,12 +1,6 @@
 # ==============================================================================
 # trim_states.py    Test-mode states: time in state and the exit from each
 # ==============================================================================
-# Two figures on the transistors, through the tester of the trim bench:
-#   - C1 from its timed charge when the ramps start at once after entering
-#     tsel 3 from the normal mode, and after 1 ms spent there, at the trim's
-#     27 C and 1.8 V;
-#   - vout's settling, to within 1 mV of its normal-mode level, after test
-#     falls in each of the eight states, at the row's corner.
 
 import pathlib
 import sys

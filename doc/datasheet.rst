@@ -102,6 +102,38 @@ the last shift stage. The fields are listed below.
      - tsel
      - 0
 
+The register is timed by the kit's OpenROAD flow (sky130hd) at its slow and
+fast corners with a 5 % derate, with the constraints below. le is timed as a
+clock of sclk's period and phase, so the tester raises it no sooner than one
+sclk period after the last sclk edge of a word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Parameter
+     - Value
+     - Note
+   * - sclk period
+     - 50 ns min
+     - 20 MHz
+   * - sdi and rst_n valid after sclk rises
+     - 10 ns max
+     - input delay, 20 % of the period
+   * - sdo and register outputs, time left to the next edge
+     - 10 ns
+     - output delay, 20 % of the period, 0.02 pF load
+   * - Worst setup slack
+     - 37.8 ns
+     - routed, slow and fast corners
+   * - Worst hold slack
+     - 0.215 ns
+     - routed, slow and fast corners
+
+The slacks come from ``signoff sim signoff/alembic.toml flow`` (rows
+``logic_setup_slack``, ``logic_hold_slack``), and the router left no
+violation (``logic_route``).
+
 5. Test mode and trim
 =====================
 
@@ -159,18 +191,131 @@ every DC reading is the difference of two forced currents, so offsets cancel.
      - closed
      - conveyor 2's X pin against vcm
 
-The trim procedure (``python3 -m alembic.procedure READINGS``) takes the three
-DC readings over the codes and the timed charges of both nodes, each at two
-current magnitudes of both signs after a pre-charge to vcm, which give C1, C2
-and each node's leakage. It computes the passive high-frequency terms of each
-part from its own readings, picks code2 for the corner and code1 for Q within
-3 % of 0.707, and prints both codes with the predicted corner and Q. It
-rejects a part, naming the reading at fault, when a reading is missing,
-non-numeric, out of range or non-monotonic over the code, when a bank's span
-differs from the sum of its bit weights by more than 0.3 %, when the charge
-signs disagree, when the best code pair misses 400 kHz by more than half a
-step, or when Q misses 0.707 by more than 3 % at every code1. Its tests run
-synthetic parts over the passive spread and the source's capacitance range.
+Node B is held at vcm by a small gate in tsel 3, and in tsel 4 return 1
+stays closed while return 2 opens, so the node that is not being timed keeps
+a DC path. A capacitor reading taken after 1 ms in tsel 3 differs from one
+taken at once by 0.07 % at most, and vout settles within 1 mV at most 5.9 us
+after test falls from any tsel (``trim_states`` bench at tt, slow_cold and
+fast_hot on the extracted channel).
+
+The trim procedure (``python3 -m alembic.procedure READINGS``) reads a plain
+file with one reading a line. Each line gives the state, the codes and the
+forced current, then the sensed voltage for a DC reading or the timed ramp
+for a charge, as in the examples below.
+
+.. code-block:: text
+
+   tsel=0 code1=13 code2=8  force=-2e-06 sense=0.8812
+   tsel=3 code1=13 code2=13 force=+2e-06 lead=+0.04 step=+0.1 time=2.61e-06
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Reading
+     - States
+     - Taken as
+   * - rho0, rho1
+     - tsel 0, 1
+     - ats against two forced currents of +-2 uA at codes 0, 1, 2, 4, 8,
+       16 and 31 of the bank read, the other bank at 13
+   * - rhoBB
+     - tsel 2
+     - ats against +-2 uA at code1 0 and 31
+   * - C1, C2, pin lines
+     - tsel 3, 4, 5
+     - after a pre-charge to vcm through atf, the time from vcm + lead to
+       vcm + lead + step at +-2 uA and +-4 uA
+
+The DC readings are differences of two forced currents, so the offsets
+cancel. The four ramps of each node give its capacitance, its leakage
+conductance and its offset current. The lead of 40 mV lets the held node
+settle before the timing starts. The procedure takes the resistor factor of
+each part from the bits' sum, scales the phase-lead resistors in series with
+C1 and C2 by it, and takes the X side of a conveyor whose return is open
+(1.2 pF, which the timed charges read and the closed loop does not) off both
+capacitor readings. It then picks code2 for the corner and code1 for Q
+within 3 % of 0.707 and prints both codes with the predicted corner and Q.
+The only constants are the conveyors' lags and the TIA pole, fitted on the
+extracted conveyors at tt; their spread over the process corners at 27 C
+moves the predicted corner by -0.34 % to +0.18 % against the 0.5 % that the
+error budget gives them (``make constants``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Constant
+     - Value
+   * - X lag
+     - 5.66 ns
+   * - Z+ lag
+     - 22.3 ns
+   * - Z- lag
+     - 38.0 ns
+   * - TIA pole
+     - 2.21 MHz
+   * - Bank span in rho units
+     - 6850 Ohm
+   * - X side of an open return
+     - 1.2 pF
+
+The procedure rejects a part, naming the reading at fault, when a reading is
+missing, non-numeric, out of range or non-monotonic over the code, when a
+bank's span differs from the sum of its bit weights by more than 0.3 %, when
+the charge signs disagree by more than 0.5 %, when the best code pair misses
+400 kHz by more than half a step, or when Q misses 0.707 by more than 3 % at
+every code1.
+
+The trimmed corner of the extracted channel is given below. Each part is
+read at 27 C and 1.8 V, trimmed with 0 pF and with 5 pF of source, and
+simulated with its codes at the row's supply (``trim`` bench, ``signoff sim
+signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Corner
+     - Codes (0 pF)
+     - Codes (5 pF)
+     - Error at 27 C (%)
+     - Drift, -40 C to 125 C (%)
+   * - tt
+     - 17, 12
+     - 9, 12
+     - 0.70 to 1.57
+     - 2.29 to 3.01
+   * - slow_cold process, passives high
+     - 7, 2
+     - 1, 2
+     - 0.79 to 2.46
+     - 1.74 to 2.46
+   * - fast_hot process, passives low
+     - 31, 26
+     - 19, 26
+     - 1.06 to 1.67
+     - 2.71 to 3.60
+   * - tt, 8 mismatch samples
+     - 16 to 17, 11 to 12
+     - 8 to 10, 11 to 12
+     - 1.93 to 2.60
+     - 1.93 to 2.66
+   * - sf, fs, ff at 1.71 V
+     -
+     -
+     - 1.06 to 2.43
+     - 2.58 to 8.46
+   * - tt, passives high and low
+     -
+     -
+     - 1.64 to 2.30
+     - 2.30 to 2.49
+   * - Limit
+     -
+     -
+     - 3
+     - 10
 
 6. Electrical characteristics
 =============================

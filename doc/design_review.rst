@@ -60,14 +60,18 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       *pending*: ``trim_error``, ``trim_error_mismatch``.
+       ``trim_error`` (2.46 % worst, slow_cold at 1.89 V) and
+       ``trim_error_mismatch`` (1.9 % to 2.6 % over 8 samples at tt), both
+       from the trim bench, whose procedure reads rhoBB on the extracted
+       channel.
    * - 5
      - Corner resolution is one step of bank 2 (2.1 %), not of both banks.
      - serious
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       *pending*: ``trim_error`` at three supplies.
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.70 % to 2.46 % over
+       tt, slow_cold and fast_hot.
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
      - serious
@@ -97,8 +101,9 @@ in the pending list of the sign-off configuration.
      - serious
      - Pre-charge to vcm through atf, two magnitudes of both signs solve for C
        and the leakage conductance.
-     - Procedure test with a leaky node (C1 and C2 within 0.01 %).
-       *pending*: ``trim_error``.
+     - Procedure test with a leaky node (C1 and C2 within 0.01 %). The
+       trim bench fits each node's leakage and offset current from its
+       four ramps (``trim_error`` met).
    * - 10
      - A bank 2 reading 5 % high passes every plain check and lands the corner
        4 % high.
@@ -142,8 +147,10 @@ in the pending list of the sign-off configuration.
        than 3 %, and the trim bench runs at both source values.
      - C1 sizing in the channel, and both banks' reach at 0 pF and 5 pF at
        both passive extremes in runs/bank_reach.md (``make reach``, case
-       16). The Q check and the trim bench at 0 pF and 5 pF are *pending*
-       (``q_reject``).
+       16). The procedure's test of a part whose Q misses by more than 3 %
+       at every code1 (``tests/test_procedure.py``), and the trim bench,
+       which trims with 0 pF and 5 pF of source and prints the worse
+       (trimmed Q 0.703 to 0.711 at tt, slow_cold and fast_hot).
 
 3. Review of the first cut
 ==========================
@@ -227,24 +234,35 @@ the other cells' schematics, unless a row says otherwise.
        at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
        that leaves 3.1 % of the 10 %, although R_X,int's own spread rose
-       (``rx_drift``, pending). ``trim_drift`` is *pending* with the test
-       procedure.
+       (``rx_drift``, pending). ``trim_drift`` with the procedure's own
+       codes: 1.6 % to 3.6 % over tt, slow_cold and fast_hot and the three
+       supplies, and 8.5 % worst at the crossings (fs at 1.71 V,
+       runs/trim_crossings.md, ``make trim-crossings``).
    * - 21
      - The trim's high-frequency correction is a typical constant.
      - serious
      - The procedure computes the leads' terms from each part's own
        readings (resistor factor from the bits' sum, C1 and C2 from the
        charges); only the conveyors' lag and the TIA pole are constants.
-     - Procedure tests over the passive spread. *pending*: the constants
-       from the extracted conveyors (``trim_constants``) and ``trim_error``.
+     - Procedure tests over the passive spread. The lags and the TIA pole
+       come from the model bench's fit of the extracted conveyors at tt, and
+       their spread at 27 C moves the typical part's predicted corner by
+       -0.34 % at ss and +0.18 % at ff against 0.5 % (``make constants``,
+       runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
+       with the passives high and low is among the crossings (2.30 % and
+       1.64 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious
      - Node B held at vcm by a gate in tsel 3, return 1 closed and return 2
        open in tsel 4, each return with its own control.
      - ``test_routing`` over all 16 settings (hold and returns included).
-       *pending*: C1 against the time spent in the state and the exit from
-       test mode (``test_mode_states``).
+       The ``trim_states`` bench on the extracted channel: C1 read after
+       0 ms and 1 ms in tsel 3 differs by 0.02 % to 0.07 % (row
+       ``test_hold`` of the project's own, at most 0.25 %), and vout settles
+       within 1 mV at most 5.9 us after test falls from each tsel (row
+       ``test_exit``, at most the start-up limit of 50 us), at tt,
+       slow_cold and fast_hot.
    * - 23
      - Loop devices with different bodies cannot share a well.
      - serious
