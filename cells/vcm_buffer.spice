@@ -149,18 +149,22 @@ xoutn  vcm  driven vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13
 * ------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------
-* dominant pole on driven, series leg for the zero
-xrzero driven zcomp  vss sky130_fd_pr__res_high_po w=0.35 l=5
-xccomp zcomp  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Dominant pole on driven, series leg for the zero. The impedance at 1 MHz
+* rises with the whole capacitance on driven, so the leg is kept to 0.5 pF,
+* about as much again as the devices there, and its resistor is doubled to
+* hold the zero near 30 MHz.
+xrzero driven zcomp  vss sky130_fd_pr__res_high_po w=0.35 l=10
+xccomp zcomp  vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * Only driven carries the follower's signal, so drivep would integrate on its
 * own when the floating PMOS turns off while sourcing. The 8 pF ties it to
 * driven above about 2 MHz and keeps the PMOS path to one pole.
 xcpair drivep driven sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
-* Output snubber, 2 kOhm of damping above 4 MHz and no DC current. It lifts
-* the output pole, which is set by the 2 pF of return wiring.
-xrsnub vcm    snub   vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+* Output snubber, 1 kOhm of damping above 8 MHz and no DC current. It lifts
+* the output pole, which is set by the 2 pF of return wiring, clear of the
+* loop's crossing.
+xrsnub vcm    snub   vss sky130_fd_pr__res_high_po w=1.41 l=3.75
 xcsnub snub   vss    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ------------------------------------------------------------
