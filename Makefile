@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel bench ccii layout crossings reach drift trim-crossings constants contributors views plots results logic flow models register test pytest signoff clean
+.PHONY: all channel bench ccii layout crossings reach drift trim-crossings constants contributors model-thd model-grid trim-yield views plots results logic flow models register test pytest signoff clean
 
 all: test
 
@@ -79,6 +79,22 @@ register: build/register/alembic_ctrl
 build/register/alembic_ctrl: rtl/alembic_ctrl.sv
 	mkdir -p build/register
 	iverilog -g2012 -o build/register/alembic_ctrl rtl/alembic_ctrl.sv
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+
+# The channel on the fitted Verilog-A conveyors, misses and failed runs kept
+model-thd: layout models
+	$(PYTHON) tools/model_records.py thd
+	$(PYTHON) tools/model_plots.py
+
+model-grid: layout models
+	$(PYTHON) tools/model_records.py grid
+
+# The procedure on 200 fixed-seed virtual parts at each corner
+trim-yield: layout models
+	$(PYTHON) tools/model_records.py yield
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -137,7 +137,12 @@ and its fix. Open entries say so.
    block bench gives 19 nV/rtHz to 24 nV/rtHz at 100 kHz. In the channel
    (``vcm_loop`` bench) the output impedance is 34 Ohm to 82 Ohm at 100 kHz
    and 116 Ohm to 182 Ohm at 1 MHz against 30 Ohm: the follower sits near
-   triode under its cascode, which holds the loop gain low.
+   triode under its cascode, which holds the loop gain low. A smaller
+   compensation leg (0.5 pF, with a 1 kOhm snubber) now gives 46.5 Ohm to
+   74.2 Ohm at 1 MHz. A folded follower gave 7 Ohm to 10 Ohm at 100 kHz at
+   every corner but cost 0.07 dB of dynamic range at fast_hot and lowered
+   vcm by up to 54 mV, so it was not kept (the mid-rail buffer's recorded
+   attempts in runs/).
 
 3.3 Class-AB idle current spread
    The first floating control pair's density did not match its diodes, so the
