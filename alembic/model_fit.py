@@ -85,6 +85,16 @@ def cubic_gain(current_x, current_z):
     return float(linear), float(cubic / linear)
 
 
+def x_bend(volts_y, current_x, vcm, gain):
+    """Square and cube terms of the X voltage against the X current, in Ohm/A and Ohm/A^2."""
+    current_x = numpy.asarray(current_x, dtype=float)
+    if len(current_x) < 5 or numpy.ptp(current_x) == 0:
+        raise FitError("the X current does not move over the sweep")
+    across = -gain * (numpy.asarray(volts_y, dtype=float) - vcm)
+    cube, square, _, _ = numpy.polyfit(current_x, across, 3)
+    return float(square), float(cube)
+
+
 def worst_error_pct(transistor, model):
     """Worst |model - transistor| / transistor over the codes that both have, in %."""
     if set(transistor) != set(model) or not transistor:
@@ -150,6 +160,7 @@ def fit(values, sweep):
 
     parameters |= {f"lag_{side}": lag_from_phases(found) for side, found in phases.items()}
     parameters["gain"] = float(numpy.mean(gains)) * math.hypot(1, omega * parameters["lag_x"])
+    parameters["r_sq"], parameters["r_cu"] = x_bend(sweep[:, 0], sweep[:, 1], values["vcm_v"], parameters["gain"])
     parameters["c_y"] = max(0.0, float(numpy.mean([value.imag for value in input_admittance])) / omega)
     for side, found in admittance.items():
         parameters[f"g_z{side}"] = float(numpy.mean([value.real for value in found]))
@@ -241,6 +252,9 @@ def main():
     for name in ("c_y", "c_zp", "c_zn"):
         print(f"{name}_ff = {parameters[name] * 1e15:.6g}")
     print(f"cubic_pct = {100 * parameters['cubic'] * FULL_SCALE ** 2:.6g}")
+    r_16 = parameters["r_int"] + parameters["r_min"] + parameters["w4"]
+    print(f"x_square_pct = {100 * parameters['r_sq'] * FULL_SCALE / r_16:.6g}")
+    print(f"x_cube_pct = {100 * parameters['r_cu'] * FULL_SCALE ** 2 / r_16:.6g}")
     print(f"bit4_ratio = {parameters['w4'] / parameters['w3']:.6g}")
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")

@@ -34,6 +34,8 @@ module ccii_conveyor(y, x, zp, zn, vss);
     parameter real a_p   = 1.0;
     parameter real a_n   = 1.0;
     parameter real cubic = 0.0;
+    parameter real r_sq  = 0.0;
+    parameter real r_cu  = 0.0;
     parameter real c_y   = 0.2e-12 from [0:inf);
     parameter real g_zp  = 0.2e-6;
     parameter real c_zp  = 0.2e-12 from [0:inf);
@@ -42,7 +44,7 @@ module ccii_conveyor(y, x, zp, zn, vss);
     parameter real vcm   = 0.8;
     parameter real i_bound = 50e-6 from (0:inf);
 
-    real r_x, i_x, i_p, i_n, bent_p, bent_n;
+    real r_x, u_x, i_lin, i_x, i_p, i_n, bent_x, bent_p, bent_n;
 
     analog begin
         r_x = r_int + r_min
@@ -52,11 +54,19 @@ module ccii_conveyor(y, x, zp, zn, vss);
         // Y input
         I(y, vss) <+ c_y*ddt(V(y, vss));
 
-        // X: V(x) - V(y) = R_Xdig I(x), Y seen through one lag. The Y-to-X
-        // gain applies about vcm only, so that it draws no quiescent current.
+        // X: V(x) - V(y) = R_Xdig I(x) + r_sq I(x)^2 + r_cu I(x)^3, Y seen
+        // through one lag. The Y-to-X gain applies about vcm only, so that it
+        // draws no quiescent current. The class-AB loop's R_X,int bends with
+        // its current; two fixed-point steps solve for I(x), since the bend is
+        // a few percent of R_Xdig, and tanh bounds it as for the Z cubic.
         I(ylag, vss) <+ V(ylag, vss) - V(y, vss);
         I(ylag, vss) <+ lag_x*ddt(V(ylag, vss));
-        i_x = (V(x, vss) - vcm - gain*(V(ylag, vss) - vcm))/r_x;
+        u_x = V(x, vss) - vcm - gain*(V(ylag, vss) - vcm);
+        i_lin = u_x/r_x;
+        bent_x = i_bound*tanh(i_lin/i_bound);
+        i_x = (u_x - r_sq*bent_x*bent_x - r_cu*bent_x*bent_x*bent_x)/r_x;
+        bent_x = i_bound*tanh(i_x/i_bound);
+        i_x = (u_x - r_sq*bent_x*bent_x - r_cu*bent_x*bent_x*bent_x)/r_x;
         I(x, vss) <+ i_x;
 
         // Z copies, each through a lag of its own. The lag nodes hold

@@ -149,3 +149,17 @@ def test_failure_lines():
     passed = ["Warning: Dynamic gmin stepping failed", "Note: True gmin stepping completed", "f3db_khz_0 = 414.3"]
     assert all(ngspice.FAILURE.search(line) for line in failed)
     assert not any(ngspice.FAILURE.search(line) for line in passed)
+
+
+def test_x_bend_known_answer():
+    current = numpy.linspace(-10e-6, 10e-6, 41)
+    across = 9000 * current + 2e6 * current ** 2 - 3e10 * current ** 3
+    volts_y = 0.8 - across / 0.96
+    square, cube = model_fit.x_bend(volts_y, current, 0.8, 0.96)
+    assert square == pytest.approx(2e6, rel=1e-6)
+    assert cube == pytest.approx(-3e10, rel=1e-6)
+
+
+def test_x_bend_flat_sweep_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.x_bend(numpy.linspace(0.7, 0.9, 10), numpy.zeros(10), 0.8, 0.96)
