@@ -117,13 +117,16 @@ layout:
 ccii:
 	$(PYTHON) tools/ccii_netlist.py > cells/ccii.spice
 
-# Results tables of the README and the datasheet, schematic and extracted
+# Results tables of the README and the datasheet: schematic, extracted and model; run make model-thd first
 RESULT_BENCHES := channel supply thd noise tia_loop vcm_loop follower_loop startup power ccii zstep
 
 results: layout models
 	-signoff sim $(CONFIG) $(RESULT_BENCHES) --schematic --samples 0 --out build/results/schematic
 	-signoff sim $(CONFIG) $(RESULT_BENCHES) --samples 0 --out build/results/extracted
-	$(PYTHON) tools/results_table.py build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv
+	-signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot --at code=13 --samples 0 \
+	    --out build/results/model
+	$(PYTHON) tools/results_table.py build/results/schematic/spec/values.csv \
+	    build/results/extracted/spec/values.csv build/results/model runs/model_thd.md
 
 # Datasheet curves from the extracted channel at tt, committed under doc/
 plots: layout models

@@ -284,38 +284,44 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - tt
      - 17, 12
      - 9, 12
-     - 0.70 to 1.57
-     - 2.29 to 3.01
+     - 0.41 to 1.29
+     - 2.50 to 3.24
    * - slow_cold process, passives high
      - 7, 2
      - 1, 2
-     - 0.79 to 2.46
-     - 1.74 to 2.46
+     - 0.43 to 2.09
+     - 2.00 to 2.61
    * - fast_hot process, passives low
      - 31, 26
      - 19, 26
-     - 1.06 to 1.67
-     - 2.71 to 3.60
+     - 0.83 to 1.46
+     - 2.87 to 3.77
    * - tt, 8 mismatch samples
      - 16 to 17, 11 to 12
      - 8 to 10, 11 to 12
-     - 1.93 to 2.60
-     - 1.93 to 2.66
+     - 1.62 to 2.30
+     - 1.84 to 2.89
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 1.06 to 2.43
-     - 2.58 to 8.46
+     - 0.83 to 2.17
+     - 2.81 to 8.61
    * - tt, passives high and low
      -
      -
-     - 1.64 to 2.30
-     - 2.30 to 2.49
+     - 1.41 to 1.92
+     - 1.92 to 2.67
    * - Limit
      -
      -
      - 3
      - 10
+
+The largest drift is at fs with 1.71 V, where the trimmed corner falls from
+393.9 kHz at 27 C to 365.5 kHz at 125 C. Over 200 virtual parts a corner
+drawn across the passive spread and the source's range, the procedure
+trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
+trim-yield``, on the model's constants at each corner).
 
 6. Electrical characteristics
 =============================

@@ -60,8 +60,8 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       ``trim_error`` (2.46 % worst, slow_cold at 1.89 V) and
-       ``trim_error_mismatch`` (1.9 % to 2.6 % over 8 samples at tt), both
+       ``trim_error`` (2.09 % worst, slow_cold at 1.89 V) and
+       ``trim_error_mismatch`` (1.62 % to 2.30 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -70,7 +70,7 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.70 % to 2.46 % over
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.41 % to 2.09 % over
        tt, slow_cold and fast_hot.
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
@@ -235,8 +235,8 @@ the other cells' schematics, unless a row says otherwise.
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
        that leaves 3.1 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 1.6 % to 3.6 % over tt, slow_cold and fast_hot and the three
-       supplies, and 8.5 % worst at the crossings (fs at 1.71 V,
+       codes: 2.0 % to 3.8 % over tt, slow_cold and fast_hot and the three
+       supplies, and 8.6 % worst at the crossings (fs at 1.71 V and 125 C,
        runs/trim_crossings.md, ``make trim-crossings``).
    * - 21
      - The trim's high-frequency correction is a typical constant.
@@ -249,8 +249,8 @@ the other cells' schematics, unless a row says otherwise.
        their spread at 27 C moves the typical part's predicted corner by
        -0.34 % at ss and +0.18 % at ff against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
-       with the passives high and low is among the crossings (2.30 % and
-       1.64 %, runs/trim_crossings.md).
+       with the passives high and low is among the crossings (1.92 % and
+       1.41 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious

@@ -286,3 +286,18 @@ and its fix. Open entries say so.
    still settling when the first crossing came. The lead is now 40 mV, which
    lets the hold settle before the timing starts. All eight samples now trim,
    at 1.9 % to 2.6 % (trim bench at tt with 8 samples).
+
+7. Verilog-A model
+==================
+
+7.1 Model channel 26 dB cleaner than the transistors
+   The first model-thd record gave -83 dBc at tt, code 16, 8 uA and
+   20 kHz, where the transistor channel gives -57.2 dBc. The model's only
+   nonlinear term was the cubic of the Z copies (-0.085 % at 8 uA), while
+   the class-AB loop's R_X,int bends with its current: the X voltage against
+   the X current of the Y sweep has a square term of 2.0 % of R_Xdig at
+   8 uA. The model now carries a square and a cube term in the X voltage,
+   fitted from the same sweep, and gives -56.8 dBc there, and -43.1 dBc at
+   100 kHz against -43.4 dBc on the transistors (the ``thd`` bench's deck
+   of the extracted channel at tt and code 16, run by hand in ngspice with
+   the tone at 100 kHz over 30 us).

@@ -2,9 +2,9 @@
 # ==============================================================================
 # results_table.py    Results tables from two signoff sim runs
 # ==============================================================================
-"""Reads values.csv of a schematic run and of an extracted run and writes the
-README's results table (between its marker lines) and the datasheet's table of
-electrical characteristics."""
+"""Reads values.csv of a schematic run and of an extracted run, and the figures
+that the model bench printed, and writes the README's results table (between
+its marker lines) and the datasheet's table of electrical characteristics."""
 
 import argparse
 import collections
@@ -53,32 +53,87 @@ def load(path):
     return values
 
 
+# Rows that the model bench's channel and fit give, by the figure it prints
+MODEL_FIGURES = {
+    "channel_typical": "f3db_model_khz_13",
+    "z_gain_plus": "a_p",
+    "z_gain_minus": "a_n",
+}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def load_model(folder):
+    """Model figures from each point's command.log of a model bench run at code 13."""
+    values = collections.defaultdict(list)
+    logs = sorted(pathlib.Path(folder).glob("spec/model/*/command.log"))
+    if not logs:
+        sys.exit(f"{folder}: no model bench logs")
+    for log in logs:
+        corner = next((name for name in CORNERS if log.parent.name.startswith(name + "_")), None)
+        if corner is None:
+            sys.exit(f"{log}: no sign-off corner in the point's name")
+        printed = {match[1]: float(match[2]) for line in log.read_text().splitlines()
+                   if (match := FIGURE.match(line))}
+        for row, figure in MODEL_FIGURES.items():
+            if figure not in printed:
+                sys.exit(f"{log}: no {figure}")
+            values[(row, corner)].append(printed[figure])
+    return values
+
+
+def load_thd(path):
+    """Model THD at 8 uA and 20 kHz, one value a corner and code, from the model-thd record."""
+    values = collections.defaultdict(list)
+    text = pathlib.Path(path).read_text()
+    section = re.search(r"^## 1\. THD against amplitude\n(.*?)^## ", text, re.S | re.M)
+    if not section:
+        sys.exit(f"{path}: no amplitude table")
+    lines = [line for line in section[1].splitlines() if line.startswith("|")]
+    heads = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "8 uA" not in heads:
+        sys.exit(f"{path}: no 8 uA column")
+    column = heads.index("8 uA")
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        try:
+            values[("thd", cells[0])].append(float(cells[column].split()[0]))
+        except (IndexError, ValueError):
+            sys.exit(f"{path}: unparsed line {line!r}")
+    if not values:
+        sys.exit(f"{path}: no values")
+    return values
+
+
 def cell(values, row, corner, worst, digits):
     found = values.get((row, corner))
     return f"{worst(found):.{digits}f}" if found else ""
 
 
-def markdown(schematic, extracted):
-    header = "| Figure | " + " | ".join(f"{c} sch | {c} ext" for c in CORNERS) + " | Limit | Bench |"
-    lines = [header, "|---|" + "---|" * (2 * len(CORNERS)) + "---|---|"]
+def markdown(schematic, extracted, model):
+    header = "| Figure | " + " | ".join(f"{c} sch | {c} ext | {c} model" for c in CORNERS) + " | Limit | Bench |"
+    lines = [header, "|---|" + "---|" * (3 * len(CORNERS)) + "---|---|"]
     for row, label, worst, limit, bench, digits in ROWS:
-        cells = [cell(view, row, corner, worst, digits) for corner in CORNERS for view in (schematic, extracted)]
+        cells = [cell(view, row, corner, worst, digits) for corner in CORNERS
+                 for view in (schematic, extracted, model)]
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {limit} | `{bench}` |")
     return "\n".join(lines)
 
 
-def rst(extracted, run):
-    lines = [".. Written by tools/results_table.py from " + run + "; do not edit.", "",
-             ".. list-table::", "   :header-rows: 1", "   :widths: 40 10 10 10 18", "",
-             "   * - Parameter", "     - Min", "     - Typ (tt)", "     - Max", "     - Limit"]
+def rst(views):
+    """One line a row and view: minimum and maximum over the corners, typical at tt."""
+    lines = [".. Written by tools/results_table.py from make results; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 34 10 8 8 8 14 18", "",
+             "   * - Parameter", "     - View", "     - Min", "     - Typ (tt)", "     - Max", "     - Limit",
+             "     - Run"]
     for row, label, worst, limit, bench, digits in ROWS:
-        found = [value for corner in CORNERS for value in extracted.get((row, corner), [])]
-        typical = extracted.get((row, "tt"))
-        if not found:
-            continue
-        lines += [f"   * - {label}", f"     - {min(found):.{digits}f}",
-                  f"     - {worst(typical):.{digits}f}" if typical else "     -",
-                  f"     - {max(found):.{digits}f}", f"     - {limit}"]
+        for view, values, run in views:
+            found = [value for corner in CORNERS for value in values.get((row, corner), [])]
+            typical = values.get((row, "tt"))
+            if not found:
+                continue
+            lines += [f"   * - {label}", f"     - {view}", f"     - {min(found):.{digits}f}",
+                      f"     - {worst(typical):.{digits}f}" if typical else "     -",
+                      f"     - {max(found):.{digits}f}", f"     - {limit}", f"     - {run.format(bench=bench)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,19 +141,25 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("schematic", help="values.csv of the --schematic run")
     parser.add_argument("extracted", help="values.csv of the extracted run")
+    parser.add_argument("model", help="folder of the model bench's run at code 13")
+    parser.add_argument("thd", help="the model-thd record, runs/model_thd.md")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--rst", default="doc/characteristics.rst")
     arguments = parser.parse_args()
     schematic, extracted = load(arguments.schematic), load(arguments.extracted)
+    model = load_model(arguments.model) | load_thd(arguments.thd)
 
     readme = ROOT / arguments.readme
     text = readme.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         sys.exit(f"{readme}: no results table markers")
-    text = pattern.sub(lambda _: BEGIN + "\n" + markdown(schematic, extracted) + "\n" + END, text)
+    text = pattern.sub(lambda _: BEGIN + "\n" + markdown(schematic, extracted, model) + "\n" + END, text)
     readme.write_text(text)
-    (ROOT / arguments.rst).write_text(rst(extracted, "make results, the extracted run"))
+    views = (("schematic", schematic, "``{bench}``, make results, schematic run"),
+             ("extracted", extracted, "``{bench}``, make results, extracted run"),
+             ("model", model, "``model`` at code 13 and make model-thd"))
+    (ROOT / arguments.rst).write_text(rst(views))
     return 0
 
 
