@@ -326,24 +326,30 @@ trim-yield``, on the model's constants at each corner).
 6. Electrical characteristics
 =============================
 
+6.1 Channel
+-----------
+
 The table gives the channel at the four sign-off corners (tt at 1.8 V and
 27 C; ss at 1.71 V and -40 C or 125 C with the passives high; ff at 1.89 V and
-125 C with the passives low), on the extracted ccii and trim_bank with the
-other cells at transistor level, without mismatch samples. Rows marked
-"own row" are the design's limits beyond the specification.
+125 C with the passives low), without mismatch samples, in three views. The
+schematic view takes every cell from its schematic. The extracted view takes
+ccii and trim_bank from their drawn layouts and is the one that the sign-off
+judges. The model view replaces both conveyors by the fitted Verilog-A model
+and keeps the other cells at transistor level. Rows marked "own row" are the
+design's limits beyond the specification.
 
 .. include:: characteristics.rst
 
-The trim rows, the Verilog-A model's figures and the mismatch rows are given
-by the sign-off run (``make test``) and are not repeated here.
+The mismatch rows and the trim rows are given by the sign-off run (``make
+test``) and by section 5.
 
 The response of the channel at tt with both banks at codes 0, 16 and 31 is
-shown below (``make plots``).
+shown below (``make plots``, extracted).
 
 .. image:: response.png
 
-The corner follows the code of both banks from 555 kHz at code 0 to 283 kHz
-at code 31 at tt, and code 13 gives 395.5 kHz.
+The corner follows the code of both banks from 552 kHz at code 0 to 282 kHz
+at code 31 at tt, and code 13 gives 394.5 kHz.
 
 .. image:: corner_vs_code.png
 
@@ -353,6 +359,50 @@ Z+ output hands to the TIA without the biquad's roll-off (the ranking of
 sources is in the third dynamic-range attempt under runs/).
 
 .. image:: noise_density.png
+
+6.2 Distortion
+--------------
+
+The distortion comes mostly from the conveyors' X path, whose class-AB loop
+changes its resistance with the X current. It rises with frequency, because
+the filter's loop holds the integrators' currents less tightly towards the
+corner. The spectrum and the THD against amplitude below are taken on the
+model channel at tt (``make model-thd``), which agrees with the transistor
+channel within 2 dB at 20 kHz and at 100 kHz (section 6.3).
+
+.. image:: thd_spectrum.png
+
+.. image:: thd_amplitude.png
+
+THD at 8 uA peak against the input frequency is given below for code 16 on
+the model channel (``make model-thd``). The specification's limit of
+-46 dBc applies at 20 kHz. At 100 kHz the transistor channel gives
+-43.4 dBc at tt and code 16.
+
+.. include:: thd_frequency.rst
+
+6.3 Verilog-A model
+-------------------
+
+``models/ccii.va`` models one conveyor with its bank. The X voltage follows Y
+through one lag, V(x) - V(y) = R_Xdig I(x) + r_sq I(x)^2 + r_cu I(x)^3,
+with R_Xdig = R_X,int + R_min + the weights of the bits that are set. Each Z
+output is a_p or a_n times I(x), with a cubic term, through a lag of its own,
+beside its output conductance and capacitance. The ``model`` bench fits
+every parameter at the corner from transistor benches of the extracted
+conveyor: the resistances and bit weights from DC, the square, cube and
+cubic terms from a sweep of Y by +-126 mV at code 16, and the lags from the
+phase of each X and Z transfer at 400 kHz with their real loads at codes 0,
+16 and 31. The fitted parameters at code 13 are given below (``make
+results``, model run).
+
+.. include:: model_parameters.rst
+
+The model channel's corner at code 13 agrees with the transistor channel's
+within 0.16 % to 0.70 % over the corners, against the 3 % of row
+``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
+corner runs from 262 kHz to 549 kHz and its Q from 0.52 to 1.05 (``make
+model-grid``).
 
 7. Layout
 =========

@@ -290,6 +290,10 @@ the other cells' schematics, unless a row says otherwise.
        second return gate's PMOS takes the NMOS's gate signal. The layout
        fault patches trim_bank's script, and its build step redraws it.
      - ``[[fault]]`` entries: ``return_gate`` fails at slow_cold (5108 Ohm);
-       the missing bank via fails LVS. The whole CI, with both drawn cells'
+       the missing bank via fails LVS. The trim rows leave out slow_hot, and
+       the trim bench reads DC as operating points and the charges as short
+       transients from the pre-charge: one run, one corner and one supply,
+       took 1 min 42 s on one core (79 s of readings, 19 s of corners) on
+       the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 25 min on a clean clone.
+       the four faults, took 25 min on a clean clone (the run before the trim rows were met).

@@ -59,6 +59,7 @@ MODEL_FIGURES = {
     "z_gain_plus": "a_p",
     "z_gain_minus": "a_n",
 }
+TYPICAL_ONLY = ("channel_typical",)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -77,6 +78,8 @@ def load_model(folder):
         for row, figure in MODEL_FIGURES.items():
             if figure not in printed:
                 sys.exit(f"{log}: no {figure}")
+            if row in TYPICAL_ONLY and corner != "tt":
+                continue
             values[(row, corner)].append(printed[figure])
     return values
 
@@ -136,6 +139,67 @@ def rst(views):
                       f"     - {max(found):.{digits}f}", f"     - {limit}", f"     - {run.format(bench=bench)}"]
     return "\n".join(lines) + "\n"
 
+# Model parameters for the datasheet: label, printed figure, digits
+PARAMETERS = (
+    ("R_X,int (Ohm)", "r_int_ohm", 0),
+    ("R_min (Ohm)", "r_min_ohm", 0),
+    ("Bit weights 0 to 4 (Ohm)", ("w0_ohm", "w1_ohm", "w2_ohm", "w3_ohm", "w4_ohm"), 0),
+    ("Y-to-X gain", "x_gain", 4),
+    ("a_p", "a_p", 4),
+    ("a_n", "a_n", 4),
+    ("X, Z+ and Z- lags (ns)", ("lag_x_ns", "lag_p_ns", "lag_n_ns"), 1),
+    ("Z cubic at 8 uA (%)", "cubic_pct", 3),
+    ("X square and cube terms at 8 uA (% of R_Xdig at code 16)", ("x_square_pct", "x_cube_pct"), 2),
+)
+
+
+def printed_figures(folder):
+    """Every figure that the model bench printed, by corner."""
+    found = {}
+    for log in sorted(pathlib.Path(folder).glob("spec/model/*/command.log")):
+        corner = next((name for name in CORNERS if log.parent.name.startswith(name + "_")), None)
+        if corner is not None:
+            found[corner] = {match[1]: float(match[2]) for line in log.read_text().splitlines()
+                             if (match := FIGURE.match(line))}
+    if set(found) != set(CORNERS):
+        sys.exit(f"{folder}: model logs for {sorted(found)}, not every corner")
+    return found
+
+
+def parameters_rst(folder):
+    found = printed_figures(folder)
+    lines = [".. Written by tools/results_table.py from make results, the model run; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 36 16 16 16 16", "",
+             "   * - Parameter"] + [f"     - {corner}" for corner in CORNERS]
+    for label, names, digits in PARAMETERS:
+        names = names if isinstance(names, tuple) else (names,)
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            missing = [name for name in names if name not in found[corner]]
+            if missing:
+                sys.exit(f"{folder}: no {missing[0]} at {corner}")
+            lines.append("     - " + ", ".join(f"{found[corner][name]:.{digits}f}" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def frequency_rst(path, code=16):
+    """THD at 8 uA against frequency at one code, one line a corner, from the model-thd record."""
+    text = pathlib.Path(path).read_text()
+    section = re.search(r"^## 2\. THD against frequency\n(.*?)(^## |\Z)", text, re.S | re.M)
+    if not section:
+        sys.exit(f"{path}: no frequency table")
+    rows = [line for line in section[1].splitlines() if line.startswith("|")]
+    heads = [cell.strip() for cell in rows[0].strip("|").split("|")][2:]
+    lines = [f".. Written by tools/results_table.py from {path}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Corner"] + [f"     - {head}" for head in heads]
+    for row in rows[2:]:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        if len(cells) != len(heads) + 2:
+            sys.exit(f"{path}: unparsed line {row!r}")
+        if cells[1] == str(code):
+            lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[2:]]
+    return "\n".join(lines) + "\n"
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -160,6 +224,8 @@ def main():
              ("extracted", extracted, "``{bench}``, make results, extracted run"),
              ("model", model, "``model`` at code 13 and make model-thd"))
     (ROOT / arguments.rst).write_text(rst(views))
+    (ROOT / "doc" / "model_parameters.rst").write_text(parameters_rst(arguments.model))
+    (ROOT / "doc" / "thd_frequency.rst").write_text(frequency_rst(arguments.thd))
     return 0
 
 

@@ -16,32 +16,32 @@ alembic-filter is a current-input anti-alias front end for sensor chips on SKY13
 
 ## 1. Results
 
-The table gives the channel's figures at the four sign-off corners in two views. *sch* takes every cell from its schematic (transistors with junction areas and estimated wire loads; the drawn cells' schematics carry no wire loads, since their extraction replaces them). *ext* takes ccii and trim_bank from their drawn layouts, extracted with capacitance only, and the other cells from their schematics; it is the view that the sign-off judges. Both columns come from `make results`, which runs `signoff sim signoff/alembic.toml` on the channel's benches without mismatch samples, with and without `--schematic`, and writes the table with `tools/results_table.py`; the mismatch rows come from the sign-off run that `make test` starts. Rows that are not met stand in `signoff/pending` with their reason.
+The table gives the channel's figures at the four sign-off corners in three views. *sch* takes every cell from its schematic (transistors with junction areas and estimated wire loads; the drawn cells' schematics carry no wire loads, since their extraction replaces them). *ext* takes ccii and trim_bank from their drawn layouts, extracted with capacitance only, and the other cells from their schematics; it is the view that the sign-off judges. *model* replaces both conveyors by the Verilog-A model, fitted at each corner on the extracted conveyor, and keeps the other cells at transistor level; it gives the figures that the model carries (the corner at code 13, the Z gains and THD), and the rest are blank. All columns come from `make results`, which runs `signoff sim signoff/alembic.toml` on the channel's benches without mismatch samples, with and without `--schematic`, and the `model` bench at code 13, and takes the model's THD from `make model-thd`; `tools/results_table.py` writes the table. The mismatch rows come from the sign-off run that `make test` starts. Rows that are not met stand in `signoff/pending` with their reason.
 
 <!-- results table, written by tools/results_table.py -->
-| Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | slow_hot sch | slow_hot ext | fast_hot sch | fast_hot ext | Limit | Bench |
-|---|---|---|---|---|---|---|---|---|---|---|
-| -3 dB corner at the nominal code 13 (kHz) | 394.1 | 395.5 |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
-| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 | 54.6 | 54.6 | 59.7 | 59.7 | 45.6 | 45.6 | 40 to 60 | `channel` |
-| THD, worst of codes 0, 16, 31 (dBc) | -55.8 | -55.7 | -50.8 | -50.8 | -53.1 | -53.1 | -50.7 | -50.7 | -46 | `thd` |
-| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.56 | 58.53 | 60.64 | 60.62 | 58.42 | 58.39 | 56.40 | 56.36 | 57 | `noise` |
-| Supply current spread over 32 codes (%) | 0.038 | 0.038 | 0.035 | 0.035 | 0.035 | 0.035 | 0.051 | 0.051 | 1 | `supply` |
-| TIA phase margin (deg) | 85.6 | 85.6 | 93.6 | 93.6 | 63.2 | 63.3 | 75.7 | 75.7 | 55 | `tia_loop` |
-| Mid-rail buffer phase margin (deg) | 89.3 | 87.3 | 93.2 | 91.4 | 94.0 | 92.2 | 84.1 | 82.2 | 55 | `vcm_loop` |
-| Reference follower phase margin (deg) | 81.5 | 81.5 | 85.9 | 85.9 | 67.2 | 67.2 | 77.1 | 77.1 | 55 | `follower_loop` |
-| Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 | 36.0 | 36.0 | 31.6 | 31.6 | 29.6 | 29.6 | 50 | `startup` |
-| Power (mW) | 0.701 | 0.701 |  |  |  |  |  |  | 0.8 at tt | `power` |
-| Idle vout - vrefo (mV) | 20.8 | 20.8 | 21.7 | 21.7 | 27.5 | 27.5 | 17.2 | 17.2 | 20 (own row) | `power` |
-| Z+ gain I_Z+ / I_X | 0.9955 | 0.9955 | 0.9953 | 0.9953 | 0.9922 | 0.9922 | 0.9925 | 0.9925 | 0.98 to 1.02 (own row) | `ccii` |
-| Z- gain -I_Z- / I_X | 0.9947 | 0.9947 | 0.9936 | 0.9936 | 0.9885 | 0.9885 | 0.9904 | 0.9904 | 0.98 to 1.02 (own row) | `ccii` |
-| Z overshoot for an X current step, codes 0 and 31 (%) | 1.79 | 2.70 | 3.43 | 4.24 | 0.02 | 0.02 | 0.17 | 0.90 | 12 (own row) | `zstep` |
-| Y-to-X gain error, code 31 (%) | 5.6 | 5.6 | 5.7 | 5.7 | 5.6 | 5.6 | 13.4 | 13.4 | 1 (own row) | `ccii` |
-| R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 | 17.7 | 17.7 | 19.0 | 19.0 | 25.4 | 25.4 | 5 (own row) | `ccii` |
+| Figure | tt sch | tt ext | tt model | slow_cold sch | slow_cold ext | slow_cold model | slow_hot sch | slow_hot ext | slow_hot model | fast_hot sch | fast_hot ext | fast_hot model | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -3 dB corner at the nominal code 13 (kHz) | 393.1 | 394.5 | 393.6 |  |  |  |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
+| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 |  | 54.6 | 54.6 |  | 59.7 | 59.7 |  | 45.6 | 45.6 |  | 40 to 60 | `channel` |
+| THD, worst of codes 0, 16, 31 (dBc) | -55.8 | -55.7 | -82.0 | -50.8 | -50.8 | -74.5 | -53.1 | -53.1 | -67.3 | -50.7 | -50.7 | -80.4 | -46 | `thd` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.58 | 58.55 |  | 60.66 | 60.64 |  | 58.43 | 58.41 |  | 56.41 | 56.37 |  | 57 | `noise` |
+| Supply current spread over 32 codes (%) | 0.038 | 0.038 |  | 0.035 | 0.035 |  | 0.035 | 0.035 |  | 0.051 | 0.051 |  | 1 | `supply` |
+| TIA phase margin (deg) | 85.6 | 85.7 |  | 93.6 | 93.6 |  | 63.2 | 63.3 |  | 75.7 | 75.7 |  | 55 | `tia_loop` |
+| Mid-rail buffer phase margin (deg) | 80.5 | 78.9 |  | 85.6 | 84.0 |  | 85.2 | 83.8 |  | 75.2 | 73.8 |  | 55 | `vcm_loop` |
+| Reference follower phase margin (deg) | 81.5 | 81.5 |  | 85.9 | 85.9 |  | 67.2 | 67.2 |  | 77.1 | 77.1 |  | 55 | `follower_loop` |
+| Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 |  | 36.0 | 36.0 |  | 31.6 | 31.6 |  | 29.6 | 29.6 |  | 50 | `startup` |
+| Power (mW) | 0.701 | 0.701 |  |  |  |  |  |  |  |  |  |  | 0.8 at tt | `power` |
+| Idle vout - vrefo (mV) | 20.8 | 20.8 |  | 21.7 | 21.7 |  | 27.5 | 27.5 |  | 17.2 | 17.2 |  | 20 (own row) | `power` |
+| Z+ gain I_Z+ / I_X | 0.9955 | 0.9955 | 0.9966 | 0.9953 | 0.9953 | 0.9965 | 0.9922 | 0.9922 | 0.9946 | 0.9925 | 0.9925 | 0.9926 | 0.98 to 1.02 (own row) | `ccii` |
+| Z- gain -I_Z- / I_X | 0.9947 | 0.9947 | 0.9961 | 0.9936 | 0.9936 | 0.9953 | 0.9885 | 0.9885 | 0.9929 | 0.9904 | 0.9904 | 0.9917 | 0.98 to 1.02 (own row) | `ccii` |
+| Z overshoot for an X current step, codes 0 and 31 (%) | 2.33 | 3.25 |  | 4.21 | 4.98 |  | 0.02 | 0.01 |  | 0.28 | 1.27 |  | 12 (own row) | `zstep` |
+| Y-to-X gain error, code 31 (%) | 5.6 | 5.6 |  | 5.7 | 5.7 |  | 5.6 | 5.6 |  | 13.4 | 13.4 |  | 1 (own row) | `ccii` |
+| R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 |  | 17.7 | 17.7 |  | 19.0 | 19.0 |  | 25.4 | 25.4 |  | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
 Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.05 % to 1.41 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.41 % to 2.09 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 1.62 % to 2.30 % over 8 mismatch samples at tt (limit 3 %). With those codes held, the corner stays within 3.8 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners; one trim run, one corner and one supply, took 1 min 42 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 2.17 % and the drift at most 8.6 %, at fs, 1.71 V and 125 C, where the corner falls to 365.5 kHz. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.34 % (`make constants`, `runs/trim_constants.md`).
 
-What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (2.70 % against 1.79 % at tt, 4.24 % against 3.43 % at slow_cold), the corner at the nominal code moves from 394.1 kHz to 395.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 2 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only.
+What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.25 % against 2.33 % at tt, 4.98 % against 4.21 % at slow_cold), the corner at the nominal code moves from 393.1 kHz to 394.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.23 % of the extracted channel's at tt. Its THD at 8 uA and 20 kHz is given at the worst code; it agrees with the transistors within 2 dB at tt, where the X path's bend with its current dominates (section 6.2 of the datasheet).
 
 Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the idle offset, the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.9 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
 
@@ -71,10 +71,13 @@ The project needs the sign-off command `signoff`, installed on the build machine
 | `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
 | `make trim-crossings` | outside CI: the production trim at sf, fs and ff at 1.71 V and at tt with the passives high and low, recorded in `runs/trim_crossings.md` |
 | `make constants` | outside CI: the procedure's lags and TIA pole fitted at tt, slow_cold and fast_hot, with their effect on the predicted corner, recorded in `runs/trim_constants.md` |
+| `make model-thd` | outside CI: THD of the channel on the model conveyors against amplitude (1 uA to 12 uA) and frequency (1 kHz to 100 kHz) at codes 0, 16 and 31 at the four corners, recorded in `runs/model_thd.md`, with the datasheet's THD curves |
+| `make model-grid` | outside CI: the model channel's corner and Q over all 32 x 32 code pairs at tt, recorded in `runs/model_grid.md` |
+| `make trim-yield` | outside CI: the procedure on 200 fixed-seed virtual parts at each corner, recorded in `runs/trim_yield.md` |
 | `make contributors CORNER=fast_hot CODE=0` | outside CI: the output noise's sources ranked, by device, by finger group and by block |
 | `make views` | the layout pictures in `doc/` |
 | `make plots` | the datasheet's curves in `doc/`, from the extracted channel at tt |
-| `make results` | the results tables of this README and the datasheet, from schematic and extracted runs |
+| `make results` | the results tables of this README and the datasheet, from schematic, extracted and model runs (after `make model-thd`) |
 | `make logic`, `make flow` | the register's Icarus testbench, and its run through the kit's OpenROAD flow (sky130hd, slow and fast corners) |
 | `make models`, `make register` | the Verilog-A conveyor compiled by OpenVAF, and the register compiled for d_cosim, both under `build/` |
 
