@@ -23,7 +23,7 @@ xm2_5      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_
 xm2_6      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm2_7      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm2_8      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xmsnky     gate_p       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=3    l=6    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ half unit
+xmsnky     gate_p       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=12.5 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ half unit
 
 * ------------------------------------------------------------------------------
 * X branch

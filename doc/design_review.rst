@@ -135,9 +135,8 @@ in the pending list of the sign-off configuration.
        5 pF. vout is benched against vrefo.
      - ``follower_loop`` bench (row ``follower_phase_margin``) and the
        ``power`` bench's idle vout - vrefo at every corner, where supply and
-       temperature both move (row ``output_offset``, pending at 27.5 mV
-       against 20 mV at slow_hot; ``output_offset_mismatch``, pending at
-       41.5 mV over 8 samples).
+       temperature both move (row ``output_offset``), and over 8 mismatch
+       samples at tt (row ``output_offset_mismatch``).
    * - 14
      - The 0 pF to 5 pF source capacitance moves Q by +/-9 % in R1*C1, and
        bank 1 cannot reach Q = 0.707 at the passive extremes.

@@ -192,6 +192,17 @@ and its fix. Open entries say so.
    mirrored up four times), then the noise of the bias lines (the one unit
    that pulls the vbp diode), then the mid-rail buffer's divider.
 
+4.4 Output offset from the Y sink
+   The idle output sat 17.2 mV to 27.5 mV from vrefo over the corners, and
+   41.5 mV at worst over 8 mismatch samples at tt, against 20 mV. Conveyor
+   2's Y branch took its 2.5 uA sink from a half unit at w = 3 and l = 6,
+   which lost about 7 % of its current to its narrow channel, and the
+   0.25 uA left over at Y reached the TIA. The sink is
+   now w = 6 and l = 12.5. The offset is 1.4 mV to 8.1 mV over the corners
+   on the schematic and 1.6 mV at slow_hot on the drawn conveyor, and
+   13.3 mV at worst over the 8 samples on the drawn conveyor (``signoff sim
+   signoff/alembic.toml power --corner tt --samples 8``).
+
 5. Layout
 =========
 

@@ -351,7 +351,7 @@ tap n 36.5 51.0 $tap_p
 
 # M4b's well tap reaches the xi strap on m2 at x = 50
 core_row $PLVT $y_core_p [list $m4a_xs $m2_xs $m4b_xs] [list $m4_nets $m2_nets $m4_nets] \
-    gate_p 88.885 bottom_in 5.0 {17.0 50.0} $tap_p
+    gate_p 56.605 bottom_in 5.0 {17.0 50.0} $tap_p
 
 # ==============================================================================
 # Core NMOS: M3 in two halves about M1, each on its own p-well island
@@ -552,8 +552,8 @@ via3 111.0 $s_pb
 
 set vbn_y -0.9
 
-# topfs, plifts, snky, liftk
-foreach {centre w drain source} {48.0 1.5 51.145 44.855  79.45 6 76.305 82.595  92.03 3 88.885 95.175  99.355 6 102.5 96.21} {
+# topfs, plifts, liftk
+foreach {centre w drain source} {48.0 1.5 51.145 44.855  79.45 6 76.305 82.595  99.355 6 102.5 96.21} {
     set xs [fingers $NFET $centre $y_nbias $w 6 1]
     set bar_y [gate_bar $NFET $y_nbias $w 6 $xs 0 0 top]
     via1 $centre $bar_y
@@ -565,6 +565,17 @@ foreach {centre w drain source} {48.0 1.5 51.145 44.855  79.45 6 76.305 82.595  
     rect metal2 [expr {$source - 0.15}] [expr {$tap_floor - 0.18}] [expr {$source + 0.15}] [expr {$y_nbias + 0.18}]
 }
 rect metal2 47.8 [expr {$vbn_y - 0.2}] 99.555 [expr {$vbn_y + 0.2}]
+
+# snky at twice the unit's length, drain on the left under the gate_p trunk
+set snky_xs [fingers $NFET 63.0 $y_nbias 6 12.5 1]
+set bar_y [gate_bar $NFET $y_nbias 6 12.5 $snky_xs 0 0 top]
+via1 63.0 $bar_y
+rect metal2 62.85 [expr {$bar_y - 0.18}] 63.15 $vbn_y
+stack 56.605 $y_nbias
+via1 69.395 $y_nbias
+via1 69.395 $tap_floor
+square metal1 69.395 $tap_floor 0.2
+rect metal2 69.245 [expr {$tap_floor - 0.18}] 69.545 [expr {$y_nbias + 0.18}]
 
 set liftd_xs [fingers $NLVT 72.91 $y_nbias 4 0.5 1]
 dummy_tie $NLVT $y_nbias 4 0.5 $liftd_xs right top
@@ -619,7 +630,7 @@ trunk  51.145 [list $y_nbias m3 $s_n m2]
 trunk  60.725 [list $d_pb m3 [expr {$y_core_n + 1.0}] m2]
 trunk  73.305 [list $d_pb m3 $link_n m2 $y_nbias m3]
 trunk  76.305 [list $d_pb m3 $link_p m2 $y_nbias m3]
-trunk  88.885 [list $y_nbias m3 [expr {$y_core_p + 1.0}] m2]
+trunk  56.605 [list $y_nbias m3 [expr {$y_core_p + 1.0}] m2]
 trunk  98.5 [list $top_gate_y m1 $d_p m2 $d_n m2]
 trunk  99.5 [list [expr {$y_top + 1.8}] m2 $s_p m2]
 trunk  99.5 [list $s_n m2 [expr {$y_bottom + 1.6}] m2]

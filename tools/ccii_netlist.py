@@ -30,6 +30,7 @@ LIFT_UNIT = 40                # res_high_po length of each vdd divider unit unde
 LIFT_UNITS = (11, 4)          # divider units above and below the tap
 PLIFT_LENGTH = 112.2          # res_high_po over the local PMOS cascode bias, 0 for vbpc
 FOLLOWER_UNITS = 0.25         # each sensor follower's bias in units of 5 uA
+Y_SINK = (6, 12.5)            # half unit on vbn, wide so that its narrow-channel loss stays small
 
 
 def device(name, drain, gate, source, body, model, width, length):
@@ -73,7 +74,7 @@ def netlist():
     add(device("xmsrcy", "gate_n", "vbp", "vdd", "vdd", PFET, 12, 6) + "   $ half unit")
     fingers(lines, "xm1_", M1_FINGERS, "gate_n", "gate_n", "y", "y", NLVT, *Y_FINGER)
     fingers(lines, "xm2_", M2_FINGERS, "gate_p", "gate_p", "y", "y", PLVT, *Y_FINGER)
-    add(device("xmsnky", "gate_p", "vbn", "vss", "vss", NFET, 3, 6) + "   $ half unit")
+    add(device("xmsnky", "gate_p", "vbn", "vss", "vss", NFET, *Y_SINK) + "   $ half unit")
 
     title("X branch")
     add("* Four times the Y fingers, 10 uA in weak inversion: R_X,int about 2 kOhm")

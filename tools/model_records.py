@@ -37,7 +37,7 @@ from alembic import measure, ngspice, procedure  # noqa: E402
 CONFIG              = "signoff/alembic.toml"
 CORNERS             = ("tt", "slow_cold", "slow_hot", "fast_hot")
 FIT_CODE            = 16
-WORKERS             = 2
+WORKERS             = 3
 TOLERANCE           = 0.03
 
 # Distortion

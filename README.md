@@ -43,7 +43,7 @@ Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C an
 
 What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.25 % against 2.33 % at tt, 4.98 % against 4.21 % at slow_cold), the corner at the nominal code moves from 393.1 kHz to 394.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.23 % of the extracted channel's at tt. Its THD at 8 uA and 20 kHz is given at the worst code; it agrees with the transistors within 2 dB at tt, where the X path's bend with its current dominates (section 6.2 of the datasheet).
 
-Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the idle offset, the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.9 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
+Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.9 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
 
 ### Layout
 
