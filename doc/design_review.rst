@@ -52,7 +52,8 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 5.6 % to 13.4 % against 1 %.
+       pending: 5.5 % to 13.6 % against 1 %, 2.10 % at best in three
+       recorded attempts (runs/ccii_attempts.md).
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -94,7 +95,8 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 17.7 % to 25.4 %).
+       pending at 15.6 % to 24.0 %; met in two of three recorded attempts
+       at a cost to ``dynamic_range``, runs/ccii_attempts.md).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
        high).

@@ -31,13 +31,22 @@ and its fix. Open entries say so.
    see their V_DS move with the X voltage while the M1 and M2 diodes do not,
    so drain-induced barrier lowering separates them. The bare loop gives 0.973
    at L = 0.5, 0.985 at L = 1 and 0.991 at L = 2. The error scales R_X,int
-   and is read by the trim's DC readings.
+   and is read by the trim's DC readings. Three recorded attempts (M2 and
+   M4 at L = 2, a flat share of the Y current, then a class-AB balance feed
+   with a lower bottom sensor) brought it to 2.10 % at worst, at a cost of
+   0.94 dB of dynamic range and a channel corner out of its row, and were
+   not kept (runs/ccii_attempts.md). It is 5.6 % at tt and 13.6 % at
+   fast_hot.
 
 1.5 R_X,int drift (open)
    R_X,int moves 11 % to 18 % from -40 C to 125 C against 5 % (``ccii``
    bench). The translinear loop's quiescent current rises faster than the
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
+   It is 16.6 % at tt and 24.0 % at fast_hot. A flat, vdd-referenced share
+   of the Y current on top of M2 and M4 at L = 2 met the row at every corner
+   (3.34 % at worst) but cost 0.45 dB of dynamic range, which is already
+   short, so it was not kept (runs/ccii_attempts.md).
 
 1.6 Noise of the first conveyor
    The first whole channel gave 46.4 dB of dynamic range at tt against 57 dB.
