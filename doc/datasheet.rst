@@ -401,7 +401,7 @@ results``, model run).
 The model channel's corner at code 13 agrees with the transistor channel's
 within 0.16 % to 0.70 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
-corner runs from 262 kHz to 549 kHz and its Q from 0.52 to 1.05 (``make
+corner runs from 263 kHz to 553 kHz and its Q from 0.52 to 1.05 (``make
 model-grid``).
 
 7. Layout
