@@ -304,21 +304,21 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 0.83 to 2.17
-     - 2.81 to 8.61
+     - 0.61 to 1.12
+     - 3.22 to 8.90
    * - tt, passives high and low
      -
      -
-     - 1.41 to 1.92
-     - 1.92 to 2.67
+     - 1.11 to 1.69
+     - 3.06 to 3.34
    * - Limit
      -
      -
      - 3
      - 10
 
-The largest drift is at fs with 1.71 V, where the trimmed corner falls from
-393.9 kHz at 27 C to 365.5 kHz at 125 C. Over 200 virtual parts a corner
+The largest drift is at fs with 1.71 V and no source capacitance, where the
+trimmed corner falls from 395.8 kHz at 27 C to 364.4 kHz at 125 C. Over 200 virtual parts a corner
 drawn across the passive spread and the source's range, the procedure
 trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).

@@ -190,12 +190,12 @@ the other cells' schematics, unless a row says otherwise.
      - Five R_min units in the bank; filter_core adds 851 Ohm for bank 2 and
        about 600 Ohm for bank 1, which keeps Q = 0.707 within bank 1's range
        on the drawn conveyor.
-     - ``make reach`` (runs/bank_reach.md): bank 2 reaches 413.6 kHz at
-       code 0 (ss, passives high, 5 pF) and 370.5 kHz at code 31 (ff,
-       passives low, 5 pF); bank 1's Q runs from 0.697 at code 0 (ss,
-       passives high, 5 pF) to 0.710 at code 31 (ff, passives low, 0 pF),
-       and the best code gives 0.702 to 0.709 at all six points. The
-       margins at Q are thin (1.4 % and 0.4 %).
+     - ``make reach`` (runs/bank_reach.md): bank 2 reaches 416.2 kHz at
+       code 0 (ss, passives high, 5 pF) and 370.3 kHz at code 31 (ff,
+       passives low, 5 pF); bank 1's Q runs from 0.694 at code 0 (ss,
+       passives high, 5 pF) to 0.709 at code 31 (ff, passives low, 0 pF),
+       and the best code gives 0.703 to 0.712 at all six points. The
+       margins at Q are thin (1.9 % and 0.2 %).
    * - 17
      - Dynamic range 56.2 dB at fast_hot and code 0 after two attempts.
      - serious
@@ -230,14 +230,14 @@ the other cells' schematics, unless a row says otherwise.
      - No repair was allowed to move R_X,int's temperature coefficient or the
        bank's poly share unseen.
      - ``make drift`` (runs/drift.md) on the drawn cells, codes held at
-       1.8 V: -0.1 % at -40 C and -3.1 % at 125 C at tt (code 13), -1.1 %
-       and -2.4 % at ss with the passives high (code 0), +0.5 % and -3.9 %
+       1.8 V: +0.2 % at -40 C and -3.3 % at 125 C at tt (code 13), -0.7 %
+       and -2.7 % at ss with the passives high (code 0), +0.6 % and -4.2 %
        at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
-       that leaves 3.1 % of the 10 %, although R_X,int's own spread rose
+       that leaves 2.8 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
        codes: 2.0 % to 3.8 % over tt, slow_cold and fast_hot and the three
-       supplies, and 8.6 % worst at the crossings (fs at 1.71 V and 125 C,
+       supplies, and 8.9 % worst at the crossings (fs at 1.71 V and 125 C,
        runs/trim_crossings.md, ``make trim-crossings``).
    * - 21
      - The trim's high-frequency correction is a typical constant.

@@ -6,6 +6,6 @@ The table below gives the -3 dB corner in kHz and its change.
 
 | Corner | Code | -40 C | 27 C | 125 C | Change at -40 C (%) | Change at 125 C (%) |
 |---|---|---|---|---|---|---|
-| tt | 13 | 395.2 | 395.6 | 383.3 | -0.1 | -3.1 |
-| ss_passives_high | 0 | 425.2 | 430.0 | 419.8 | -1.1 | -2.4 |
-| ff_passives_low | 31 | 373.4 | 371.7 | 357.1 | +0.5 | -3.9 |
+| tt | 13 | 397.2 | 396.5 | 383.3 | +0.2 | -3.3 |
+| ss_passives_high | 0 | 428.6 | 431.8 | 420.4 | -0.7 | -2.7 |
+| ff_passives_low | 31 | 374.4 | 372.0 | 356.4 | +0.6 | -4.2 |

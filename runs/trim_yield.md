@@ -15,17 +15,17 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2224 | 2712 | 2088 | 1632 |
-| Bank bits' sum (Ohm) | 6567 | 7121 | 7695 | 5930 |
-| Y-to-X gain | 0.9624 | 0.9667 | 0.9566 | 0.9364 |
-| Z+ gain | 0.9966 | 0.9965 | 0.9946 | 0.9926 |
-| Z- gain | 0.9961 | 0.9953 | 0.9929 | 0.9917 |
-| X lag (ns) | 5.66 | 6.30 | 5.69 | 5.48 |
-| Z+ lag (ns) | 22.30 | 24.44 | 23.52 | 20.21 |
-| Z- lag (ns) | 37.98 | 41.79 | 40.61 | 34.85 |
-| Cubic at 8 uA (%) | -0.085 | -0.140 | -0.422 | -0.095 |
+| R_X,int (Ohm) | 2135 | 2539 | 2019 | 1608 |
+| Bank bits' sum (Ohm) | 6561 | 7104 | 7692 | 5929 |
+| Y-to-X gain | 0.9621 | 0.9664 | 0.9565 | 0.9359 |
+| Z+ gain | 0.9963 | 0.9961 | 0.9937 | 0.9922 |
+| Z- gain | 0.9957 | 0.9948 | 0.9915 | 0.9911 |
+| X lag (ns) | 5.56 | 6.12 | 5.64 | 5.47 |
+| Z+ lag (ns) | 21.88 | 23.60 | 23.40 | 20.13 |
+| Z- lag (ns) | 37.30 | 40.45 | 40.44 | 34.74 |
+| Cubic at 8 uA (%) | -0.090 | -0.149 | -0.512 | -0.095 |
 | TIA pole (MHz) | 2.211 | 1.799 | 1.761 | 2.691 |
-| Model against transistors, corner at code 16 (%) | 0.27 | 0.37 | 0.22 | 0.74 |
+| Model against transistors, corner at code 16 (%) | 0.18 | 0.18 | 0.07 | 0.72 |
 
 ## 1. Yield
 
@@ -33,12 +33,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.64 | 0.90 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.21 | 1.47 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.90 | 1.30 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.29 | 1.23 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.75 | 0.97 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 1.49 | 1.20 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.78 | 1.24 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.17 | 1.26 |
 
-The parts took 2.2 min on one core.
+The parts took 4.7 min on one core.
 
 ## 2. Misses and rejections
 
