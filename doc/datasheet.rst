@@ -367,8 +367,10 @@ The distortion comes mostly from the conveyors' X path, whose class-AB loop
 changes its resistance with the X current. It rises with frequency, because
 the filter's loop holds the integrators' currents less tightly towards the
 corner. The spectrum and the THD against amplitude below are taken on the
-model channel at tt (``make model-thd``), which agrees with the transistor
-channel within 2 dB at 20 kHz and at 100 kHz (section 6.3).
+model channel at tt (``make model-thd``). At 8 uA and 20 kHz the model
+channel is 1.2 dB to 1.4 dB lower than the extracted channel at tt and
+slow_cold, 2.6 dB lower at fast_hot and 6.2 dB lower at slow_hot, at the
+worst of codes 0, 16 and 31 (``make results``).
 
 .. image:: thd_spectrum.png
 
@@ -376,8 +378,10 @@ channel within 2 dB at 20 kHz and at 100 kHz (section 6.3).
 
 THD at 8 uA peak against the input frequency is given below for code 16 on
 the model channel (``make model-thd``). The specification's limit of
--46 dBc applies at 20 kHz. At 100 kHz the transistor channel gives
--43.4 dBc at tt and code 16.
+-46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gave
+-43.4 dBc at tt and code 16 before the Y sink was lengthened (the ``thd``
+bench's deck run by hand with the tone at 100 kHz), against -43.6 dBc on
+the model now.
 
 .. include:: thd_frequency.rst
 
@@ -399,7 +403,7 @@ results``, model run).
 .. include:: model_parameters.rst
 
 The model channel's corner at code 13 agrees with the transistor channel's
-within 0.16 % to 0.70 % over the corners, against the 3 % of row
+within 0.03 % to 0.61 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
 corner runs from 263 kHz to 553 kHz and its Q from 0.52 to 1.05 (``make
 model-grid``).

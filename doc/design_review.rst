@@ -201,9 +201,9 @@ the other cells' schematics, unless a row says otherwise.
      - serious
      - Third attempt from a ranked ``.noise`` summary in two bands: 10 pF on
        the buffer's cascode tap and twice the vbn decoupling.
-     - ``dynamic_range`` stays *pending* at 56.36 dB, with the three attempts
-       and the analysis in runs/dynamic_range.md. THD holds at slow_cold and
-       slow_hot (-50.7 dBc worst, at fast_hot and code 31).
+     - ``dynamic_range`` stays *pending* at 56.42 dB, with the three attempts
+       and the analysis in runs/dynamic_range.md. THD holds at every corner
+       (-50.1 dBc worst, at fast_hot).
    * - 18
      - The sensors' flipped-follower loops and the buffer's class-AB loop had
        no stability figure.

@@ -21,29 +21,29 @@ The table gives the channel's figures at the four sign-off corners in three view
 <!-- results table, written by tools/results_table.py -->
 | Figure | tt sch | tt ext | tt model | slow_cold sch | slow_cold ext | slow_cold model | slow_hot sch | slow_hot ext | slow_hot model | fast_hot sch | fast_hot ext | fast_hot model | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -3 dB corner at the nominal code 13 (kHz) | 393.1 | 394.5 | 393.6 |  |  |  |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
-| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 |  | 54.6 | 54.6 |  | 59.7 | 59.7 |  | 45.6 | 45.6 |  | 40 to 60 | `channel` |
-| THD, worst of codes 0, 16, 31 (dBc) | -55.8 | -55.7 | -82.0 | -50.8 | -50.8 | -74.5 | -53.1 | -53.1 | -67.3 | -50.7 | -50.7 | -80.4 | -46 | `thd` |
-| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.58 | 58.55 |  | 60.66 | 60.64 |  | 58.43 | 58.41 |  | 56.41 | 56.37 |  | 57 | `noise` |
-| Supply current spread over 32 codes (%) | 0.038 | 0.038 |  | 0.035 | 0.035 |  | 0.035 | 0.035 |  | 0.051 | 0.051 |  | 1 | `supply` |
-| TIA phase margin (deg) | 85.6 | 85.7 |  | 93.6 | 93.6 |  | 63.2 | 63.3 |  | 75.7 | 75.7 |  | 55 | `tia_loop` |
-| Mid-rail buffer phase margin (deg) | 80.5 | 78.9 |  | 85.6 | 84.0 |  | 85.2 | 83.8 |  | 75.2 | 73.8 |  | 55 | `vcm_loop` |
+| -3 dB corner at the nominal code 13 (kHz) | 395.1 | 396.5 | 396.2 |  |  |  |  |  |  |  |  |  | 388 to 412 at tt | `channel` |
+| Transimpedance, 8 uA peak at 20 kHz (kOhm) | 49.9 | 49.9 |  | 54.6 | 54.6 |  | 59.8 | 59.8 |  | 45.6 | 45.6 |  | 40 to 60 | `channel` |
+| THD, worst of codes 0, 16, 31 (dBc) | -56.3 | -56.2 | -57.4 | -51.8 | -51.7 | -53.1 | -51.7 | -51.7 | -57.9 | -50.1 | -50.1 | -52.7 | -46 | `thd` |
+| Dynamic range, worst of codes 0, 16, 31 (dB) | 58.61 | 58.58 |  | 60.66 | 60.64 |  | 58.48 | 58.46 |  | 56.46 | 56.42 |  | 57 | `noise` |
+| Supply current spread over 32 codes (%) | 0.028 | 0.028 |  | 0.025 | 0.025 |  | 0.025 | 0.025 |  | 0.040 | 0.040 |  | 1 | `supply` |
+| TIA phase margin (deg) | 85.8 | 85.8 |  | 93.5 | 93.5 |  | 62.8 | 62.9 |  | 75.8 | 75.8 |  | 55 | `tia_loop` |
+| Mid-rail buffer phase margin (deg) | 80.5 | 79.0 |  | 85.7 | 84.2 |  | 85.2 | 83.8 |  | 75.2 | 73.8 |  | 55 | `vcm_loop` |
 | Reference follower phase margin (deg) | 81.5 | 81.5 |  | 85.9 | 85.9 |  | 67.2 | 67.2 |  | 77.1 | 77.1 |  | 55 | `follower_loop` |
-| Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 |  | 36.0 | 36.0 |  | 31.6 | 31.6 |  | 29.6 | 29.6 |  | 50 | `startup` |
-| Power (mW) | 0.701 | 0.701 |  |  |  |  |  |  |  |  |  |  | 0.8 at tt | `power` |
-| Idle vout - vrefo (mV) | 20.8 | 20.8 |  | 21.7 | 21.7 |  | 27.5 | 27.5 |  | 17.2 | 17.2 |  | 20 (own row) | `power` |
-| Z+ gain I_Z+ / I_X | 0.9955 | 0.9955 | 0.9966 | 0.9953 | 0.9953 | 0.9965 | 0.9922 | 0.9922 | 0.9946 | 0.9925 | 0.9925 | 0.9926 | 0.98 to 1.02 (own row) | `ccii` |
-| Z- gain -I_Z- / I_X | 0.9947 | 0.9947 | 0.9961 | 0.9936 | 0.9936 | 0.9953 | 0.9885 | 0.9885 | 0.9929 | 0.9904 | 0.9904 | 0.9917 | 0.98 to 1.02 (own row) | `ccii` |
-| Z overshoot for an X current step, codes 0 and 31 (%) | 2.33 | 3.25 |  | 4.21 | 4.98 |  | 0.02 | 0.01 |  | 0.28 | 1.27 |  | 12 (own row) | `zstep` |
-| Y-to-X gain error, code 31 (%) | 5.6 | 5.6 |  | 5.7 | 5.7 |  | 5.6 | 5.6 |  | 13.4 | 13.4 |  | 1 (own row) | `ccii` |
-| R_X,int spread from -40 C to 125 C (%) | 18.6 | 18.6 |  | 17.7 | 17.7 |  | 19.0 | 19.0 |  | 25.4 | 25.4 |  | 5 (own row) | `ccii` |
+| Start-up from a 10 us ramp to within 1 mV (us) | 21.9 | 21.9 |  | 36.1 | 36.1 |  | 31.7 | 31.6 |  | 29.6 | 29.5 |  | 50 | `startup` |
+| Power (mW) | 0.710 | 0.710 |  |  |  |  |  |  |  |  |  |  | 0.8 at tt | `power` |
+| Idle vout - vrefo (mV) | 1.4 | 1.4 |  | 8.1 | 8.1 |  | 1.6 | 1.6 |  | 3.8 | 3.8 |  | 20 (own row) | `power` |
+| Z+ gain I_Z+ / I_X | 0.9952 | 0.9952 | 0.9963 | 0.9950 | 0.9950 | 0.9961 | 0.9907 | 0.9907 | 0.9937 | 0.9922 | 0.9922 | 0.9922 | 0.98 to 1.02 (own row) | `ccii` |
+| Z- gain -I_Z- / I_X | 0.9943 | 0.9943 | 0.9957 | 0.9929 | 0.9929 | 0.9948 | 0.9860 | 0.9860 | 0.9915 | 0.9900 | 0.9900 | 0.9911 | 0.98 to 1.02 (own row) | `ccii` |
+| Z overshoot for an X current step, codes 0 and 31 (%) | 2.33 | 3.26 |  | 4.06 | 4.86 |  | 0.02 | 0.02 |  | 0.30 | 1.31 |  | 12 (own row) | `zstep` |
+| Y-to-X gain error, code 31 (%) | 5.6 | 5.6 |  | 5.5 | 5.5 |  | 5.7 | 5.7 |  | 13.6 | 13.6 |  | 1 (own row) | `ccii` |
+| R_X,int spread from -40 C to 125 C (%) | 16.6 | 16.6 |  | 15.6 | 15.6 |  | 17.0 | 17.0 |  | 24.0 | 24.0 |  | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
 Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.05 % to 1.41 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.41 % to 2.09 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 1.62 % to 2.30 % over 8 mismatch samples at tt (limit 3 %). With those codes held, the corner stays within 3.8 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners; one trim run, one corner and one supply, took 1 min 42 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 1.69 % and the drift at most 8.9 %, at fs, 1.71 V and 125 C, where the corner falls to 364.4 kHz. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.34 % (`make constants`, `runs/trim_constants.md`).
 
-What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.25 % against 2.33 % at tt, 4.98 % against 4.21 % at slow_cold), the corner at the nominal code moves from 393.1 kHz to 394.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.23 % of the extracted channel's at tt. Its THD at 8 uA and 20 kHz is given at the worst code; it agrees with the transistors within 2 dB at tt, where the X path's bend with its current dominates (section 6.2 of the datasheet).
+What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.26 % against 2.33 % at tt, 4.86 % against 4.06 % at slow_cold), the corner at the nominal code moves from 395.1 kHz to 396.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.03 % to 0.61 % of the extracted channel's over the corners. Its THD at 8 uA and 20 kHz is given at the worst code. It is 1.2 dB to 1.4 dB lower than the extracted channel's at tt and slow_cold, 2.6 dB lower at fast_hot and 6.2 dB lower at slow_hot, so the model gives the X path's bend with its current but not all of the transistors' distortion at the hot corners (section 6.2 of the datasheet).
 
-Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.36 dB after three recorded attempts, `runs/dynamic_range.md`); the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 4.2 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
+Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.42 dB after three recorded attempts, `runs/dynamic_range.md`); the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 4.2 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
 
 ### Layout
 
