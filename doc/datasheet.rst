@@ -378,10 +378,10 @@ worst of codes 0, 16 and 31 (``make results``).
 
 THD at 8 uA peak against the input frequency is given below for code 16 on
 the model channel (``make model-thd``). The specification's limit of
--46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gave
--43.4 dBc at tt and code 16 before the Y sink was lengthened (the ``thd``
-bench's deck run by hand with the tone at 100 kHz), against -43.6 dBc on
-the model now.
+-46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gives
+-44.1 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
+run by hand with the tone at 100 kHz, a 30 us transient and a 2 ns step),
+against -43.6 dBc on the model.
 
 .. include:: thd_frequency.rst
 
