@@ -348,8 +348,8 @@ shown below (``make plots``, extracted).
 
 .. image:: response.png
 
-The corner follows the code of both banks from 552 kHz at code 0 to 282 kHz
-at code 31 at tt, and code 13 gives 394.5 kHz.
+The corner follows the code of both banks from 556 kHz at code 0 to 283 kHz
+at code 31 at tt, and code 13 gives 396.5 kHz.
 
 .. image:: corner_vs_code.png
 
