@@ -53,9 +53,9 @@ MIM_B_FARAD          = 55.5e-12
 BANK_SPAN_OHM        = 6850.0
 X_SIDE_FARAD         = 1.2e-12
 NODE_B_DEVICE_FARAD  = 1.4e-12
-LAG_X_SECOND         = 5.66e-9
-LAG_ZP_SECOND        = 22.3e-9
-LAG_ZN_SECOND        = 38.0e-9
+LAG_X_SECOND         = 5.56e-9
+LAG_ZP_SECOND        = 21.9e-9
+LAG_ZN_SECOND        = 37.3e-9
 TIA_POLE_HZ          = 2.21e6
 
 # Reading ranges

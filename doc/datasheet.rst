@@ -238,7 +238,7 @@ capacitor readings. It then picks code2 for the corner and code1 for Q
 within 3 % of 0.707 and prints both codes with the predicted corner and Q.
 The only constants are the conveyors' lags and the TIA pole, fitted on the
 extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.34 % to +0.18 % against the 0.5 % that the
+moves the predicted corner by -0.40 % to +0.24 % against the 0.5 % that the
 error budget gives them (``make constants``).
 
 .. list-table::

@@ -248,7 +248,7 @@ the other cells' schematics, unless a row says otherwise.
      - Procedure tests over the passive spread. The lags and the TIA pole
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.34 % at ss and +0.18 % at ff against 0.5 % (``make constants``,
+       -0.40 % at ss and +0.24 % at ff against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
        with the passives high and low is among the crossings (1.69 % and
        1.11 %, runs/trim_crossings.md).

@@ -80,8 +80,8 @@ def test_cases_are_the_generators_output():
 def test_typical_part_known_answer():
     result = procedure.trim(str(TYPICAL))
     assert (result.code1, result.code2) == (13, 12)
-    assert result.corner_hz == pytest.approx(398.99e3, abs=20)
-    assert result.quality == pytest.approx(0.7086, abs=2e-4)
+    assert result.corner_hz == pytest.approx(398.01e3, abs=20)
+    assert result.quality == pytest.approx(0.7078, abs=2e-4)
 
     # The part's own model, searched over every pair, agrees
     code1, code2, corner = synthetic_part.best_codes(SyntheticPart())
@@ -305,8 +305,8 @@ def test_command_prints_codes_and_leaves_input(tmp_path):
     assert run.returncode == 0, run.stderr
     values = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert (values["code1"], values["code2"]) == ("13", "12")
-    assert math.isclose(float(values["f3db_khz"]), 398.99, abs_tol=0.02)
-    assert math.isclose(float(values["q"]), 0.709, abs_tol=2e-3)
+    assert math.isclose(float(values["f3db_khz"]), 398.01, abs_tol=0.02)
+    assert math.isclose(float(values["q"]), 0.708, abs_tol=2e-3)
     assert hashlib.sha256(TYPICAL.read_bytes()).hexdigest() == before
 
 
