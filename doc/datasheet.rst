@@ -284,23 +284,23 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - tt
      - 17, 12
      - 9, 12
-     - 0.41 to 1.29
-     - 2.50 to 3.24
+     - 0.92 to 1.79
+     - 2.29 to 3.07
    * - slow_cold process, passives high
      - 7, 2
      - 1, 2
-     - 0.43 to 2.09
-     - 2.00 to 2.61
+     - 1.21 to 2.87
+     - 2.16 to 2.87
    * - fast_hot process, passives low
      - 31, 26
      - 19, 26
-     - 0.83 to 1.46
-     - 2.87 to 3.77
+     - 1.12 to 1.74
+     - 2.91 to 3.85
    * - tt, 8 mismatch samples
-     - 16 to 17, 11 to 12
-     - 8 to 10, 11 to 12
-     - 1.62 to 2.30
-     - 1.84 to 2.89
+     - 17 to 18, 11 to 12
+     - 9 to 10, 12 to 13
+     - 0.84 to 2.10
+     - 2.20 to 3.69
    * - sf, fs, ff at 1.71 V
      -
      -

@@ -61,8 +61,8 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       ``trim_error`` (2.09 % worst, slow_cold at 1.89 V) and
-       ``trim_error_mismatch`` (1.62 % to 2.30 % over 8 samples at tt), both
+       ``trim_error`` (2.87 % worst, slow_cold at 1.89 V) and
+       ``trim_error_mismatch`` (0.84 % to 2.10 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -71,8 +71,12 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.41 % to 2.09 % over
-       tt, slow_cold and fast_hot.
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.92 % to 2.87 % over
+       tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies 0.9 %
+       to 1.3 % above the procedure's own prediction at every corner and
+       sample; that shared part adds to the step (the prediction itself
+       is 395.3 kHz to 403.3 kHz) and to the supply (+0.3 % to +0.7 % from
+       1.8 V to 1.89 V).
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
      - serious
@@ -236,7 +240,7 @@ the other cells' schematics, unless a row says otherwise.
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
        that leaves 2.8 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 2.0 % to 3.8 % over tt, slow_cold and fast_hot and the three
+       codes: 2.2 % to 3.9 % over tt, slow_cold and fast_hot and the three
        supplies, and 8.9 % worst at the crossings (fs at 1.71 V and 125 C,
        runs/trim_crossings.md, ``make trim-crossings``).
    * - 21
@@ -279,7 +283,7 @@ the other cells' schematics, unless a row says otherwise.
      - The model's lags are internal nodes with ddt, fitted to the phase of
        the X, Z+ and Z- transfers at 400 kHz with their real loads at codes
        0, 16 and 31.
-     - ``model_agreement`` (0.05 % to 1.41 % over the corners and codes in
+     - ``model_agreement`` (0.02 % to 1.45 % over the corners and codes in
        the sign-off run), and row ``model_bit4_weight`` of the project's own,
        at which the planted fault of a bank segment one unit short is aimed
        (2.02 healthy, 1.51 with the fault, at tt).
@@ -294,7 +298,7 @@ the other cells' schematics, unless a row says otherwise.
        the missing bank via fails LVS. The trim rows leave out slow_hot, and
        the trim bench reads DC as operating points and the charges as short
        transients from the pre-charge: one run, one corner and one supply,
-       took 1 min 42 s on one core (79 s of readings, 19 s of corners) on
+       took 1 min 30 s on one core (67 s of readings, 18 s of corners) on
        the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 25 min on a clean clone (the run before the trim rows were met).
+       the four faults, took 22 min on a clean clone with 8 cores.
