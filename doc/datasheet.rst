@@ -305,12 +305,12 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      -
      -
      - 0.61 to 1.12
-     - 3.22 to 8.90
+     - 3.22 to 8.95
    * - tt, passives high and low
      -
      -
-     - 1.11 to 1.69
-     - 3.06 to 3.34
+     - 1.69 to 1.80
+     - 2.53 to 3.06
    * - Limit
      -
      -
@@ -318,7 +318,7 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - 10
 
 The largest drift is at fs with 1.71 V and no source capacitance, where the
-trimmed corner falls from 395.8 kHz at 27 C to 364.4 kHz at 125 C. Over 200 virtual parts a corner
+trimmed corner falls from 395.7 kHz at 27 C to 364.2 kHz at 125 C. Over 200 virtual parts a corner
 drawn across the passive spread and the source's range, the procedure
 trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).

@@ -255,7 +255,7 @@ the other cells' schematics, unless a row says otherwise.
        -0.40 % at ss and +0.24 % at ff against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
        with the passives high and low is among the crossings (1.69 % and
-       1.11 %, runs/trim_crossings.md).
+       1.80 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious
