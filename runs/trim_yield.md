@@ -33,12 +33,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.75 | 0.97 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 1.49 | 1.20 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.78 | 1.24 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.17 | 1.26 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.64 | 0.87 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.02 | 1.26 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.73 | 1.38 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.02 | 1.06 |
 
-The parts took 4.7 min on one core.
+The parts took 3.7 min on one core.
 
 ## 2. Misses and rejections
 
