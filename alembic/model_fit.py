@@ -236,8 +236,11 @@ def main():
                        ZP_FARAD=f"{parameters['c_zp']:.6g}", **fields)
         x_side = simulate(BENCHES / "x_side.sp", folder, "x_side", **fields)
         transistor = transistors.result()
-    if "tia_pole_mhz" not in tia:
-        raise FitError("the TIA run printed no tia_pole_mhz")
+    for name in ("tia_pole_mhz", "tia_a1_ns", "tia_a2_ns2"):
+        if name not in tia:
+            raise FitError(f"the TIA run printed no {name}")
+    if tia["tia_a1_ns"] <= 0 or tia["tia_a2_ns2"] <= 0:
+        raise FitError(f"the TIA run gave no pole pair (a1 {tia['tia_a1_ns']:.4g} ns, a2 {tia['tia_a2_ns2']:.4g} ns2)")
     if not {"x_side_ff_1", "x_side_ff_2"} <= set(x_side):
         raise FitError("the X-side run printed no x_side_ff_1 or x_side_ff_2")
 
@@ -259,6 +262,9 @@ def main():
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")
     print(f"tia_pole_mhz = {tia['tia_pole_mhz']:.6g}")
+    # The TIA as 1/(1 + a1 s + a2 s^2), from its phase and magnitude at 400 kHz
+    print(f"tia_natural_mhz = {1e3 / (2 * math.pi * math.sqrt(tia['tia_a2_ns2'])):.6g}")
+    print(f"tia_q = {math.sqrt(tia['tia_a2_ns2']) / tia['tia_a1_ns']:.6g}")
     for bank in (1, 2):
         print(f"x_side_ff_{bank} = {x_side[f'x_side_ff_{bank}']:.6g}")
 

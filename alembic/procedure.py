@@ -49,14 +49,16 @@ MIM_B_FARAD          = 55.5e-12
 # comes out of Z-: each timed charge reads X_SIDE_FARAD that the closed loop
 # does not see (node A through conveyor 1's Z-, node B through conveyor 2's Z-
 # and node A's hold by conveyor 1). Node B's devices, for the MIM factor, are
-# the tt part's C2 reading less its MIM.
+# the tt part's C2 reading less its MIM. The TIA is the pole pair that gives
+# its phase and its magnitude at 400 kHz on Z+'s load (benches/model/tia.sp).
 BANK_SPAN_OHM        = 6850.0
 X_SIDE_FARAD         = 1.2e-12
 NODE_B_DEVICE_FARAD  = 1.4e-12
 LAG_X_SECOND         = 5.56e-9
 LAG_ZP_SECOND        = 21.9e-9
 LAG_ZN_SECOND        = 37.3e-9
-TIA_POLE_HZ          = 2.21e6
+TIA_NATURAL_HZ       = 3.66e6
+TIA_Q                = 0.614
 
 # Reading ranges
 FORCE_MAX_A          = 8e-6
@@ -434,11 +436,23 @@ class Biquad:
     lag_x_second: float = LAG_X_SECOND
     lag_zp_second: float = LAG_ZP_SECOND
     lag_zn_second: float = LAG_ZN_SECOND
-    tia_pole_hz: float = TIA_POLE_HZ
+    tia_natural_hz: float = TIA_NATURAL_HZ
+    tia_q: float = TIA_Q
 
 
 def node_admittance(s, conductance, farad, mim_farad, lead_ohm):
     return conductance + s * (farad - mim_farad) + s * mim_farad / (1 + s * lead_ohm * mim_farad)
+
+
+def tia_response(s, natural_hz, q):
+    """The TIA's transimpedance against its DC value, as a pole pair.
+
+    Its phase at 400 kHz alone, as one pole, would overstate its droop there
+    and move the channel's -3 dB point; the pair holds both the phase and
+    the magnitude.
+    """
+    w = 2 * math.pi * natural_hz
+    return 1 / (1 + s / (w * q) + (s / w) ** 2)
 
 
 def response(biquad, frequency):
@@ -447,7 +461,7 @@ def response(biquad, frequency):
     Each X current lags its Y node by one pole and each Z output its X
     current by another, so the damping path (conveyor 1's Z-) carries
     lag_x lag_zn, the loop lag_x^2 lag_zn lag_zp and the output, through
-    conveyor 2's Z+, the TIA's pole as well.
+    conveyor 2's Z+, the TIA's pole pair as well.
     """
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
     lag_x = 1 / (1 + s * biquad.lag_x_second)
@@ -459,7 +473,7 @@ def response(biquad, frequency):
                              biquad.mim_b_farad, biquad.lead_b_ohm)
     denominator = (biquad.rho0 * node_b * (biquad.damping * lag_x * lag_n + biquad.rho1 * node_a)
                    + lag_x ** 2 * lag_n * lag_p)
-    tia = 1 / (1 + s / (2 * math.pi * biquad.tia_pole_hz))
+    tia = tia_response(s, biquad.tia_natural_hz, biquad.tia_q)
     at_dc = 1 / (biquad.rho0 * biquad.node_b_conductance
                  * (biquad.damping + biquad.rho1 * biquad.node_a_conductance) + 1)
     return lag_x ** 2 * lag_p ** 2 / denominator * tia / at_dc

@@ -307,6 +307,24 @@ and its fix. Open entries say so.
    lets the hold settle before the timing starts. All eight samples now trim,
    at 1.9 % to 2.6 % (trim bench at tt with 8 samples).
 
+6.7 Trimmed corner 1.2 % above the prediction: the TIA as one pole
+   With every constant refitted on the longer Y sink, the trimmed corner at
+   27 C and 1.8 V lay 0.9 % to 1.3 % above the procedure's own prediction at
+   every corner and mismatch sample, and ``trim_error`` reached 2.87 % at
+   slow_cold and 1.89 V against 3 %. The simulated and predicted responses
+   of the tt part (``trim`` bench's deck at 27 C with its codes, against the
+   procedure's response of the same readings) had the same phase at
+   400 kHz to 0.2 degree but the simulation 0.11 dB higher there and 0.77 dB
+   higher at 1 MHz. The procedure took the TIA as one pole fitted to its
+   phase at 400 kHz (2.21 MHz), which gives -0.13 dB there, where the TIA
+   itself droops by -0.03 dB: its closed loop is a pole pair, and one pole
+   with the same phase overstates the droop that moves the -3 dB point. The
+   model bench now reads the TIA's phase and magnitude at 400 kHz against
+   1 kHz and gives the pair that holds both (3.66 MHz, Q = 0.614 at tt), the
+   procedure and the synthetic part use that pair, and the prediction is
+   within 0.1 % of the simulated corner at 1.8 V at tt and slow_cold
+   (``trim`` bench at tt and at slow_cold).
+
 7. Verilog-A model
 ==================
 

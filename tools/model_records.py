@@ -130,7 +130,7 @@ def fit_model(corner, out):
         if match := VALUE.match(line):
             fit.values[match[1]] = float(match[2])
     missing = [name for name in ("r_int_ohm", "x_gain", "a_p", "a_n", "lag_x_ns", "lag_p_ns", "lag_n_ns",
-                                 "cubic_pct", "tia_pole_mhz", "x_side_ff_1", "x_side_ff_2") if name not in fit.values]
+                                 "cubic_pct", "tia_pole_mhz", "tia_natural_mhz", "tia_q", "x_side_ff_1", "x_side_ff_2") if name not in fit.values]
     if missing:
         fit.error = f"the model bench printed no {missing[0]}; see {relative(fit.folder / 'command.log')}"
     return fit
@@ -157,6 +157,8 @@ FIT_ROWS = (
     ("Z- lag (ns)",           "lag_n_ns",      "{:.2f}"),
     ("Cubic at 8 uA (%)",     "cubic_pct",     "{:+.3f}"),
     ("TIA pole (MHz)",        "tia_pole_mhz",  "{:.3f}"),
+    ("TIA pair, natural frequency (MHz)", "tia_natural_mhz", "{:.3f}"),
+    ("TIA pair, Q",           "tia_q",         "{:.3f}"),
     ("Model against transistors, corner at code 16 (%)", "f3db_error_pct", "{:.2f}"),
 )
 
@@ -604,7 +606,7 @@ def conveyor_figures(values):
     return {"internal_ohm": values["r_int_ohm"], "x_gain": values["x_gain"],
             "gain_1p": values["a_p"], "gain_2p": values["a_p"], "gain_1n": values["a_n"], "gain_2n": values["a_n"],
             "lag_x_second": values["lag_x_ns"] * 1e-9, "lag_zp_second": values["lag_p_ns"] * 1e-9,
-            "lag_zn_second": values["lag_n_ns"] * 1e-9, "tia_pole_hz": values["tia_pole_mhz"] * 1e6,
+            "lag_zn_second": values["lag_n_ns"] * 1e-9, "tia_natural_hz": values["tia_natural_mhz"] * 1e6, "tia_q": values["tia_q"],
             "x_side_farad": (values["x_side_ff_1"] + values["x_side_ff_2"]) / 2 * 1e-15}
 
 

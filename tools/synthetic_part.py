@@ -59,7 +59,8 @@ class SyntheticPart:
     lag_x_second: float = procedure.LAG_X_SECOND
     lag_zp_second: float = procedure.LAG_ZP_SECOND
     lag_zn_second: float = procedure.LAG_ZN_SECOND
-    tia_pole_hz: float = procedure.TIA_POLE_HZ
+    tia_natural_hz: float = procedure.TIA_NATURAL_HZ
+    tia_q: float = procedure.TIA_Q
 
     # Leakage and offsets
     node_a_conductance: float = 0.5e-6
@@ -157,7 +158,7 @@ def transfer(part, code1, code2, frequency):
         s = 2j * math.pi * hertz
         state = numpy.linalg.solve(s * capacitance + conductance, drive)
         output = part.gain_2p * state[X_2] / (1 + s * part.lag_zp_second)
-        return output / (1 + s / (2 * math.pi * part.tia_pole_hz))
+        return output * procedure.tia_response(s, part.tia_natural_hz, part.tia_q)
 
     return numpy.array([at(hertz) for hertz in numpy.atleast_1d(frequency)]) / at(0.0)
 

@@ -1,6 +1,7 @@
-* TIA transimpedance pole testbench
+* TIA transimpedance testbench
 * ==============================================================================
-* tia.sp    Phase of the TIA's transimpedance at 400 kHz, as one pole
+* tia.sp    The TIA's transimpedance at 400 kHz against 1 kHz, as one pole and
+*           as a pole pair
 * ==============================================================================
 
 .include $SIGNOFF_HEADER
@@ -34,13 +35,22 @@ cadc    vout   0      5p
 .control
 set num_threads=1
 op
+ac lin 1 1k 1k
+let vo_low = v(vout)
 ac lin 1 400k 400k
-* vout = -Rf/(1 + s/wp) x I: the phase behind -Rf is the pole's
-let lag_rad = -ph(-v(vout))
+let vo = v(vout)
+* vout = -Rf/(1 + s/wp) x I: the phase behind -Rf is the one pole's
+let lag_rad = -ph(-vo)
 let tia_phase_deg = lag_rad*180/pi
 let tia_pole_mhz = 0.4/tan(lag_rad)
-let tia_ohm = mag(v(vout))
-print tia_phase_deg tia_pole_mhz tia_ohm
+let tia_ohm = mag(vo)
+* vout(1 kHz)/vout(400 kHz) = 1 + a1 s + a2 s^2 at s = j w: the pair that
+* gives both the phase and the magnitude, as the channel's -3 dB point needs
+let w = 2*pi*400e3
+let tia_ratio = ac1.vo_low/vo
+let tia_a1_ns = imag(tia_ratio)/w*1e9
+let tia_a2_ns2 = (1 - real(tia_ratio))/(w*w)*1e18
+print tia_phase_deg tia_pole_mhz tia_ohm tia_a1_ns tia_a2_ns2
 .endc
 
 .end
