@@ -236,9 +236,9 @@ C1 and C2 by it, and takes the X side of a conveyor whose return is open
 (1.2 pF, which the timed charges read and the closed loop does not) off both
 capacitor readings. It then picks code2 for the corner and code1 for Q
 within 3 % of 0.707 and prints both codes with the predicted corner and Q.
-The only constants are the conveyors' lags and the TIA pole, fitted on the
+The only constants are the conveyors' lags and the TIA's pole pair, fitted on the
 extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.40 % to +0.24 % against the 0.5 % that the
+moves the predicted corner by -0.23 % to +0.07 % against the 0.5 % that the
 error budget gives them (``make constants``).
 
 .. list-table::
@@ -248,13 +248,15 @@ error budget gives them (``make constants``).
    * - Constant
      - Value
    * - X lag
-     - 5.66 ns
+     - 5.56 ns
    * - Z+ lag
-     - 22.3 ns
+     - 21.9 ns
    * - Z- lag
-     - 38.0 ns
-   * - TIA pole
-     - 2.21 MHz
+     - 37.3 ns
+   * - TIA pole pair, natural frequency
+     - 3.66 MHz
+   * - TIA pole pair, Q
+     - 0.614
    * - Bank span in rho units
      - 6850 Ohm
    * - X side of an open return

@@ -248,11 +248,11 @@ the other cells' schematics, unless a row says otherwise.
      - serious
      - The procedure computes the leads' terms from each part's own
        readings (resistor factor from the bits' sum, C1 and C2 from the
-       charges); only the conveyors' lag and the TIA pole are constants.
-     - Procedure tests over the passive spread. The lags and the TIA pole
+       charges); only the conveyors' lag and the TIA's pole pair are constants.
+     - Procedure tests over the passive spread. The lags and the TIA's pair
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.40 % at ss and +0.24 % at ff against 0.5 % (``make constants``,
+       -0.23 % at ss and +0.07 % at ff against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
        with the passives high and low is among the crossings (1.69 % and
        1.80 %, runs/trim_crossings.md).

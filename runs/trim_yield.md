@@ -25,6 +25,8 @@ The fitted figures at each corner are given in the table below.
 | Z- lag (ns) | 37.30 | 40.45 | 40.44 | 34.74 |
 | Cubic at 8 uA (%) | -0.090 | -0.149 | -0.512 | -0.095 |
 | TIA pole (MHz) | 2.211 | 1.799 | 1.761 | 2.691 |
+| TIA pair, natural frequency (MHz) | 3.657 | 3.251 | 3.495 | 4.043 |
+| TIA pair, Q | 0.614 | 0.563 | 0.512 | 0.674 |
 | Model against transistors, corner at code 16 (%) | 0.18 | 0.18 | 0.07 | 0.72 |
 
 ## 1. Yield
@@ -33,12 +35,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.64 | 0.87 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.02 | 1.26 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.73 | 1.38 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.02 | 1.06 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.61 | 0.93 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.28 | 1.26 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.76 | 1.38 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.20 | 1.06 |
 
-The parts took 3.7 min on one core.
+The parts took 4.3 min on one core.
 
 ## 2. Misses and rejections
 
