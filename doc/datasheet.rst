@@ -306,13 +306,13 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 0.61 to 1.12
-     - 3.22 to 8.95
+     - 1.05 to 3.00
+     - 4.44 to 10.7
    * - tt, passives high and low
      -
      -
-     - 1.69 to 1.80
-     - 2.53 to 3.06
+     - 0.38 to 0.86
+     - 3.82 to 3.96
    * - Limit
      -
      -
@@ -320,7 +320,10 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - 10
 
 The largest drift is at fs with 1.71 V and no source capacitance, where the
-trimmed corner falls from 395.7 kHz at 27 C to 364.2 kHz at 125 C. Over 200 virtual parts a corner
+trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That is
+10.7 % from 400 kHz, beyond the 10 % of the trimmed drift, and the point is
+listed as open. fs is a crossing that the ranges allow, not one of the
+sign-off corners. Over 200 virtual parts a corner
 drawn across the passive spread and the source's range, the procedure
 trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).

@@ -241,8 +241,9 @@ the other cells' schematics, unless a row says otherwise.
        that leaves 2.8 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
        codes: 2.2 % to 3.9 % over tt, slow_cold and fast_hot and the three
-       supplies, and 8.9 % worst at the crossings (fs at 1.71 V and 125 C,
-       runs/trim_crossings.md, ``make trim-crossings``).
+       supplies. At the crossings the worst is 10.7 % (fs at 1.71 V and
+       125 C, runs/trim_crossings.md, ``make trim-crossings``), which misses
+       the 10 % and is listed as open.
    * - 21
      - The trim's high-frequency correction is a typical constant.
      - serious
@@ -254,8 +255,8 @@ the other cells' schematics, unless a row says otherwise.
        their spread at 27 C moves the typical part's predicted corner by
        -0.23 % at ss and +0.07 % at ff against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
-       with the passives high and low is among the crossings (1.69 % and
-       1.80 %, runs/trim_crossings.md).
+       with the passives high and low is among the crossings (0.86 % and
+       0.38 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious
