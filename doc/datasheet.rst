@@ -238,7 +238,7 @@ capacitor readings. It then picks code2 for the corner and code1 for Q
 within 3 % of 0.707 and prints both codes with the predicted corner and Q.
 The only constants are the conveyors' lags and the TIA's pole pair, fitted on the
 extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.23 % to +0.07 % against the 0.5 % that the
+moves the predicted corner by -0.23 % to +0.11 % (tt, ss, ff, sf and fs) against the 0.5 % that the
 error budget gives them (``make constants``).
 
 .. list-table::
@@ -285,24 +285,24 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - Drift, -40 C to 125 C (%)
    * - tt
      - 17, 12
-     - 9, 12
-     - 0.92 to 1.79
-     - 2.29 to 3.07
+     - 10, 13
+     - 0.71 to 1.11
+     - 3.63 to 4.34
    * - slow_cold process, passives high
-     - 7, 2
-     - 1, 2
-     - 1.21 to 2.87
-     - 2.16 to 2.87
+     - 8, 3
+     - 2, 3
+     - 0.51 to 1.92
+     - 3.50 to 4.53
    * - fast_hot process, passives low
-     - 31, 26
-     - 19, 26
-     - 1.12 to 1.74
-     - 2.91 to 3.85
+     - 31, 27
+     - 20, 27
+     - 0.51 to 1.05
+     - 4.42 to 5.31
    * - tt, 8 mismatch samples
-     - 17 to 18, 11 to 12
+     - 17 to 18, 12 to 13
      - 9 to 10, 12 to 13
-     - 0.84 to 2.10
-     - 2.20 to 3.69
+     - 0.47 to 1.02
+     - 2.91 to 4.47
    * - sf, fs, ff at 1.71 V
      -
      -

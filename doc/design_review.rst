@@ -61,8 +61,8 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       ``trim_error`` (2.87 % worst, slow_cold at 1.89 V) and
-       ``trim_error_mismatch`` (0.84 % to 2.10 % over 8 samples at tt), both
+       ``trim_error`` (1.92 % worst, slow_cold at 1.71 V) and
+       ``trim_error_mismatch`` (0.47 % to 1.02 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -71,12 +71,12 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.92 % to 2.87 % over
-       tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies 0.9 %
-       to 1.3 % above the procedure's own prediction at every corner and
-       sample; that shared part adds to the step (the prediction itself
-       is 395.3 kHz to 403.3 kHz) and to the supply (+0.3 % to +0.7 % from
-       1.8 V to 1.89 V).
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.51 % to 1.92 % over
+       tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies within
+       0.35 % of the procedure's own prediction at every corner and sample,
+       so the error is the step (the prediction itself is 395.9 kHz to
+       403.3 kHz) and the supply (-0.8 % to +0.6 % from 1.8 V to 1.71 V
+       and 1.89 V).
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
      - serious
@@ -240,7 +240,7 @@ the other cells' schematics, unless a row says otherwise.
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
        that leaves 2.8 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 2.2 % to 3.9 % over tt, slow_cold and fast_hot and the three
+       codes: 3.5 % to 5.3 % over tt, slow_cold and fast_hot and the three
        supplies. At the crossings the worst is 10.7 % (fs at 1.71 V and
        125 C, runs/trim_crossings.md, ``make trim-crossings``), which misses
        the 10 % and is listed as open.
@@ -253,7 +253,7 @@ the other cells' schematics, unless a row says otherwise.
      - Procedure tests over the passive spread. The lags and the TIA's pair
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.23 % at ss and +0.07 % at ff against 0.5 % (``make constants``,
+       -0.23 % at ss to +0.11 % at sf against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
        with the passives high and low is among the crossings (0.86 % and
        0.38 %, runs/trim_crossings.md).
@@ -302,4 +302,4 @@ the other cells' schematics, unless a row says otherwise.
        took 1 min 30 s on one core (67 s of readings, 18 s of corners) on
        the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 22 min on a clean clone with 8 cores.
+       the four faults, took 22 min to 33 min in two runs on a clean clone with 8 cores, the longer with other simulations on the machine.

@@ -39,7 +39,7 @@ The table gives the channel's figures at the four sign-off corners in three view
 | R_X,int spread from -40 C to 125 C (%) | 16.6 | 16.6 |  | 15.6 | 15.6 |  | 17.0 | 17.0 |  | 24.0 | 24.0 |  | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
-Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.02 % to 1.45 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.92 % to 2.87 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.84 % to 2.10 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies 0.9 % to 1.3 % above the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 395.3 kHz to 403.3 kHz. With those codes held, the corner stays within 3.9 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 3.00 % and the drift at most 10.7 %, both at fs and 1.71 V, where the trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That drift misses the 10 % of trim_drift and stands in `signoff/pending`; fs is not a sign-off corner. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.23 % (`make constants`, `runs/trim_constants.md`).
+Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.02 % to 1.45 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.51 % to 1.92 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.47 % to 1.02 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies within 0.35 % of the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 395.9 kHz to 403.3 kHz. With those codes held, the corner stays within 5.3 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 3.00 % and the drift at most 10.7 %, both at fs and 1.71 V, where the trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That drift misses the 10 % of trim_drift and stands in `signoff/pending`; fs is not a sign-off corner. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.23 % (`make constants`, `runs/trim_constants.md`).
 
 What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.26 % against 2.33 % at tt, 4.86 % against 4.06 % at slow_cold), the corner at the nominal code moves from 395.1 kHz to 396.5 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.03 % to 0.61 % of the extracted channel's over the corners. Its THD at 8 uA and 20 kHz is given at the worst code. It is 1.2 dB to 1.4 dB lower than the extracted channel's at tt and slow_cold, 2.6 dB lower at fast_hot and 6.2 dB lower at slow_hot, so the model gives the X path's bend with its current but not all of the transistors' distortion at the hot corners (section 6.2 of the datasheet).
 
@@ -65,12 +65,12 @@ The project needs the sign-off command `signoff`, installed on the build machine
 | `make channel` | the whole channel at tt: -3 dB corner and transimpedance at the nominal code |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
 | `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
-| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (22 min on a clean clone, 8 cores) |
+| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (22 min to 33 min in two runs on a clean clone with 8 cores, the longer with other simulations on the machine) |
 | `make crossings` | outside CI: the shortest benches at the corners that the ranges allow beyond the sign-off corners, recorded in `runs/crossings.md` |
 | `make reach` | outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source at both passive extremes, recorded in `runs/bank_reach.md` |
 | `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
 | `make trim-crossings` | outside CI: the production trim at sf, fs and ff at 1.71 V and at tt with the passives high and low, recorded in `runs/trim_crossings.md` |
-| `make constants` | outside CI: the procedure's lags and TIA pole pair fitted at tt, slow_cold and fast_hot, with their effect on the predicted corner, recorded in `runs/trim_constants.md` |
+| `make constants` | outside CI: the procedure's lags and TIA pole pair fitted at tt, slow_cold, fast_hot and the crossings sf and fs, with their effect on the predicted corner, recorded in `runs/trim_constants.md` |
 | `make model-thd` | outside CI: THD of the channel on the model conveyors against amplitude (1 uA to 12 uA) and frequency (1 kHz to 100 kHz) at codes 0, 16 and 31 at the four corners, recorded in `runs/model_thd.md`, with the datasheet's THD curves |
 | `make model-grid` | outside CI: the model channel's corner and Q over all 32 x 32 code pairs at tt, recorded in `runs/model_grid.md` |
 | `make trim-yield` | outside CI: the procedure on 200 fixed-seed virtual parts at each corner, recorded in `runs/trim_yield.md` |
