@@ -323,7 +323,9 @@ The largest drift is at fs with 1.71 V and no source capacitance, where the
 trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That is
 10.7 % from 400 kHz, beyond the 10 % of the trimmed drift, and the point is
 listed as open. fs is a crossing that the ranges allow, not one of the
-sign-off corners. Over 200 virtual parts a corner
+sign-off corners. About 4 % of that error comes from the mid-rail buffer's
+output impedance, which the DC readings do not see (runs/trim_fs_crossing.md,
+hand runs with an ideal capacitor on vcm as a diagnostic). Over 200 virtual parts a corner
 drawn across the passive spread and the source's range, the procedure
 trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).
