@@ -302,4 +302,4 @@ the other cells' schematics, unless a row says otherwise.
        took 1 min 30 s on one core (67 s of readings, 18 s of corners) on
        the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 22 min to 33 min in two runs on a clean clone with 8 cores, the longer with other simulations on the machine.
+       the four faults, took 22 min to 33 min over three runs on a clean clone with 8 cores, the longest with other simulations on the machine.
