@@ -229,8 +229,8 @@ for a charge, as in the examples below.
 
 The DC readings are differences of two forced currents, so the offsets
 cancel. The four ramps of each node give its capacitance, its leakage
-conductance and its offset current. The lead of 40 mV lets the held node
-settle before the timing starts. The procedure takes the resistor factor of
+conductance and its offset current. Each ramp is timed from 40 mV past vcm,
+which lets the held node settle before the timing starts. The procedure takes the resistor factor of
 each part from the bits' sum, scales the phase-lead resistors in series with
 C1 and C2 by it, and takes the X side of a conveyor whose return is open
 (1.2 pF, which the timed charges read and the closed loop does not) off both

@@ -303,8 +303,8 @@ and its fix. Open entries say so.
    mismatch samples at tt trimmed within 2.3 %, but the eighth read C2 0.51 %
    apart between the signs with 5 pF of source, against the 0.5 % check. In
    tsel 4 node A is held by conveyor 1 while node B ramps, and that hold was
-   still settling when the first crossing came. The lead is now 40 mV, which
-   lets the hold settle before the timing starts. All eight samples now trim,
+   still settling when the first crossing came. The first crossing is now
+   40 mV past vcm, which lets the hold settle before the timing starts. All eight samples now trim,
    at 1.9 % to 2.6 % (trim bench at tt with 8 samples).
 
 6.7 Trimmed corner 1.2 % above the prediction: the TIA as one pole

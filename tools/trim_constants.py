@@ -73,7 +73,7 @@ def constants(values):
 
 
 def predicted(part, code1, code2, found, reference):
-    """Corner with the constants found; the rho scale moves the lead resistors through the resistor factor."""
+    """Corner with the constants found; the rho scale moves the phase-lead resistors through the resistor factor."""
     biquad = part.biquad(code1, code2)
     scale = found["rho_scale"] / reference["rho_scale"]
     x_side = procedure.X_SIDE_FARAD - found["x_side_farad"]
