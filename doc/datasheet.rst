@@ -227,19 +227,19 @@ for a charge, as in the examples below.
      - after a pre-charge to vcm through atf, the time from vcm + lead to
        vcm + lead + step at +-2 uA and +-4 uA
 
-The DC readings are differences of two forced currents, so the offsets
-cancel. The four ramps of each node give its capacitance, its leakage
-conductance and its offset current. Each ramp is timed from 40 mV past vcm,
-which lets the held node settle before the timing starts. The procedure takes the resistor factor of
-each part from the bits' sum, scales the phase-lead resistors in series with
-C1 and C2 by it, and takes the X side of a conveyor whose return is open
-(1.2 pF, which the timed charges read and the closed loop does not) off both
-capacitor readings. It then picks code2 for the corner and code1 for Q
-within 3 % of 0.707 and prints both codes with the predicted corner and Q.
-The only constants are the conveyors' lags and the TIA's pole pair, fitted on the
-extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.23 % to +0.11 % (tt, ss, ff, sf and fs) against the 0.5 % that the
-error budget gives them (``make constants``).
+The DC readings are differences of two forced currents, so the offsets cancel.
+The four ramps of each node give its capacitance, its leakage conductance and
+its offset current. Each ramp is timed from 40 mV past vcm, which lets the
+held node settle before the timing starts. The procedure takes the resistor
+factor of each part from the bits' sum, scales the phase-lead resistors in
+series with C1 and C2 by it, and takes the X side of a conveyor whose return
+is open (1.2 pF, which the timed charges read and the closed loop does not)
+off both capacitor readings. It then picks code2 for the corner and code1 for
+Q within 3 % of 0.707 and prints both codes with the predicted corner and Q.
+The only constants are the conveyors' lags and the TIA's pole pair, fitted on
+the extracted conveyors at tt; their spread over the process corners at 27 C
+moves the predicted corner by -0.23 % to +0.11 % (tt, ss, ff, sf and fs)
+against the 0.5 % that the error budget gives them (``make constants``).
 
 .. list-table::
    :header-rows: 1
@@ -325,9 +325,9 @@ trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That is
 listed as open. fs is a crossing that the ranges allow, not one of the
 sign-off corners. About 4 % of that error comes from the mid-rail buffer's
 output impedance, which the DC readings do not see (runs/trim_fs_crossing.md,
-hand runs with an ideal capacitor on vcm as a diagnostic). Over 200 virtual parts a corner
-drawn across the passive spread and the source's range, the procedure
-trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
+hand runs with an ideal capacitor on vcm as a diagnostic). Over 200 virtual
+parts a corner drawn across the passive spread and the source's range, the
+procedure trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).
 
 6. Electrical characteristics

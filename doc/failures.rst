@@ -304,8 +304,9 @@ and its fix. Open entries say so.
    apart between the signs with 5 pF of source, against the 0.5 % check. In
    tsel 4 node A is held by conveyor 1 while node B ramps, and that hold was
    still settling when the first crossing came. The first crossing is now
-   40 mV past vcm, which lets the hold settle before the timing starts. All eight samples now trim,
-   at 1.9 % to 2.6 % (trim bench at tt with 8 samples).
+   40 mV past vcm, which lets the hold settle before the timing starts. All
+   eight samples now trim, at 1.9 % to 2.6 % (trim bench at tt with 8
+   samples).
 
 6.7 Trimmed corner 1.2 % above the prediction: the TIA as one pole
    With every constant refitted on the longer Y sink, the trimmed corner at
@@ -322,8 +323,9 @@ and its fix. Open entries say so.
    model bench now reads the TIA's phase and magnitude at 400 kHz against
    1 kHz and gives the pair that holds both (3.66 MHz, Q = 0.614 at tt), the
    procedure and the synthetic part use that pair, and the prediction is
-   within 0.1 % of the simulated corner at 1.8 V at tt and slow_cold
-   (``trim`` bench at tt and at slow_cold).
+   within 0.35 % of the simulated corner at 1.8 V at every sign-off corner
+   and mismatch sample (sign-off run). The fs crossing still misses, for
+   another cause (runs/trim_fs_crossing.md).
 
 7. Verilog-A model
 ==================

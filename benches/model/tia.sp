@@ -47,6 +47,7 @@ let tia_ohm = mag(vo)
 * vout(1 kHz)/vout(400 kHz) = 1 + a1 s + a2 s^2 at s = j w: the pair that
 * gives both the phase and the magnitude, as the channel's -3 dB point needs
 let w = 2*pi*400e3
+* The 1 kHz point is read from its own plot, ac1, the deck's first AC run
 let tia_ratio = ac1.vo_low/vo
 let tia_a1_ns = imag(tia_ratio)/w*1e9
 let tia_a2_ns2 = (1 - real(tia_ratio))/(w*w)*1e18
