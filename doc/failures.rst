@@ -151,7 +151,9 @@ and its fix. Open entries say so.
    74.2 Ohm at 1 MHz. A folded follower gave 7 Ohm to 10 Ohm at 100 kHz at
    every corner but cost 0.07 dB of dynamic range at fast_hot and lowered
    vcm by up to 54 mV, so it was not kept (the mid-rail buffer's recorded
-   attempts in runs/).
+   attempts in runs/). With the lift tap half a unit higher (3.7) the
+   sign-off run gives 14.5 Ohm to 53.8 Ohm at 100 kHz and 42.1 Ohm to
+   60.3 Ohm at 1 MHz.
 
 3.3 Class-AB idle current spread
    The first floating control pair's density did not match its diodes, so the
@@ -174,6 +176,19 @@ and its fix. Open entries say so.
    50 us. A quarter of the MIM now returns to vdd, so vg ends the supply ramp
    near its final value, and start-up takes 36.0 us at slow_cold and 31.6 us
    at slow_hot (``signoff sim signoff/alembic.toml startup``).
+
+3.7 vcm too low at fs and 125 C
+   The trim at the fs crossing (fs at 1.71 V) held its corner within 3 % at
+   27 C, but with the codes held it fell to 357.1 kHz at 125 C, 10.7 % from
+   400 kHz against 10 %. The replica put vcm at 0.602 V there and the output
+   NMOS's gate at 0.435 V, so the follower and its cascode were both in
+   triode (605 Ohm at 100 kHz), and the conveyors' M4, whose drain the
+   bottom sensor holds at 0.475 V, had about 0.13 V of V_SD. A folded
+   follower (7 Ohm to 20 Ohm) lowered vcm by 62 mV and the corner fell to
+   334.2 kHz, so M4's headroom is the larger part. The lift tap now sits six
+   and a half units above vss, which raises vcm by 15 mV to 38 mV, and the
+   drift at the fs crossing is 8.3 % (``make trim-crossings``; the attempts
+   are recorded with the fs crossing's runs in runs/).
 
 4. Channel
 ==========
