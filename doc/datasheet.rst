@@ -238,8 +238,9 @@ off both capacitor readings. It then picks code2 for the corner and code1 for
 Q within 3 % of 0.707 and prints both codes with the predicted corner and Q.
 The only constants are the conveyors' lags and the TIA's pole pair, fitted on
 the extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.23 % to +0.11 % (tt, ss, ff, sf and fs)
-against the 0.5 % that the error budget gives them (``make constants``).
+moves the predicted corner by -0.20 % to +0.14 % (tt, ss, ff, sf and fs)
+against the 0.5 % that the error budget gives them, and by -0.17 % to
++0.19 % with the rho scale and the X side as well (``make constants``).
 
 .. list-table::
    :header-rows: 1
@@ -248,15 +249,15 @@ against the 0.5 % that the error budget gives them (``make constants``).
    * - Constant
      - Value
    * - X lag
-     - 5.56 ns
+     - 5.51 ns
    * - Z+ lag
-     - 21.9 ns
+     - 21.8 ns
    * - Z- lag
-     - 37.3 ns
+     - 37.1 ns
    * - TIA pole pair, natural frequency
-     - 3.66 MHz
+     - 3.67 MHz
    * - TIA pole pair, Q
-     - 0.614
+     - 0.612
    * - Bank span in rho units
      - 6850 Ohm
    * - X side of an open return
@@ -284,35 +285,35 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - Error at 27 C (%)
      - Drift, -40 C to 125 C (%)
    * - tt
-     - 17, 12
+     - 18, 13
      - 10, 13
-     - 0.71 to 1.11
-     - 3.63 to 4.34
+     - 0.63 to 1.47
+     - 3.79 to 4.56
    * - slow_cold process, passives high
      - 8, 3
      - 2, 3
-     - 0.51 to 1.92
-     - 3.50 to 4.53
+     - 0.47 to 1.91
+     - 3.26 to 4.42
    * - fast_hot process, passives low
      - 31, 27
      - 20, 27
-     - 0.51 to 1.05
-     - 4.42 to 5.31
+     - 0.41 to 0.72
+     - 3.31 to 4.24
    * - tt, 8 mismatch samples
      - 17 to 18, 12 to 13
      - 9 to 10, 12 to 13
-     - 0.47 to 1.02
-     - 2.91 to 4.47
+     - 0.50 to 1.09
+     - 2.58 to 3.94
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 1.05 to 3.00
-     - 4.44 to 10.7
+     - 0.72 to 2.07
+     - 4.24 to 8.34
    * - tt, passives high and low
      -
      -
-     - 0.38 to 0.86
-     - 3.82 to 3.96
+     - 0.52 to 0.60
+     - 3.39 to 3.53
    * - Limit
      -
      -
@@ -320,12 +321,12 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - 10
 
 The largest drift is at fs with 1.71 V and no source capacitance, where the
-trimmed corner falls from 388.0 kHz at 27 C to 357.1 kHz at 125 C. That is
-10.7 % from 400 kHz, beyond the 10 % of the trimmed drift, and the point is
-listed as open. fs is a crossing that the ranges allow, not one of the
-sign-off corners. About 4 % of that error comes from the mid-rail buffer's
-output impedance, which the DC readings do not see (runs/trim_fs_crossing.md,
-hand runs with an ideal capacitor on vcm as a diagnostic). Over 200 virtual
+trimmed corner falls from 391.7 kHz at 27 C to 366.7 kHz at 125 C, 8.3 % from
+400 kHz. fs is a crossing that the ranges allow, not one of the sign-off
+corners. There vcm sits lowest, and both the mid-rail buffer and the
+conveyors' M4 run short of headroom at 125 C; with the buffer's lift tap half
+a unit lower the drift was 10.7 % (runs/trim_fs_crossing.md, three recorded
+attempts). Over 200 virtual
 parts a corner drawn across the passive spread and the source's range, the
 procedure trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).
@@ -412,8 +413,8 @@ results``, model run).
 The model channel's corner at code 13 agrees with the transistor channel's
 within 0.03 % to 0.61 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
-corner runs from 263 kHz to 553 kHz and its Q from 0.52 to 1.05 (``make
-model-grid``).
+corner runs from 263.6 kHz to 554.5 kHz and its Q from 0.52 to 1.05
+(``make model-grid``).
 
 7. Layout
 =========

@@ -52,8 +52,8 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 5.5 % to 13.6 % against 1 %, 2.10 % at best in three
-       recorded attempts (runs/ccii_attempts.md).
+       pending: 5.3 % to 9.3 % against 1 % (sign-off run), 2.10 % at best
+       in three recorded attempts (runs/ccii_attempts.md).
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -61,8 +61,8 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       ``trim_error`` (1.92 % worst, slow_cold at 1.71 V) and
-       ``trim_error_mismatch`` (0.47 % to 1.02 % over 8 samples at tt), both
+       ``trim_error`` (1.91 % worst, slow_cold at 1.71 V) and
+       ``trim_error_mismatch`` (0.50 % to 1.09 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -71,11 +71,11 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.51 % to 1.92 % over
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.41 % to 1.91 % over
        tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies within
-       0.35 % of the procedure's own prediction at every corner and sample,
-       so the error is the step (the prediction itself is 395.9 kHz to
-       403.3 kHz) and the supply (-0.8 % to +0.6 % from 1.8 V to 1.71 V
+       0.32 % of the procedure's own prediction at every corner and sample,
+       so the error is the step (the prediction itself is 396.2 kHz to
+       404.0 kHz) and the supply (-0.9 % to +0.7 % from 1.8 V to 1.71 V
        and 1.89 V).
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
@@ -99,7 +99,7 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 15.6 % to 24.0 %; met in two of three recorded attempts
+       pending at 15.4 % to 23.6 %; met in two of three recorded attempts
        at a cost to ``dynamic_range``, runs/ccii_attempts.md).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
@@ -205,9 +205,9 @@ the other cells' schematics, unless a row says otherwise.
      - serious
      - Third attempt from a ranked ``.noise`` summary in two bands: 10 pF on
        the buffer's cascode tap and twice the vbn decoupling.
-     - ``dynamic_range`` stays *pending* at 56.42 dB, with the three attempts
-       and the analysis in runs/dynamic_range.md. THD holds at every corner
-       (-50.1 dBc worst, at fast_hot).
+     - ``dynamic_range`` stays *pending* at 56.47 dB (sign-off run), with
+       the three attempts and the analysis in runs/dynamic_range.md. THD
+       holds at every corner (-51.24 dBc worst, at slow_cold).
    * - 18
      - The sensors' flipped-follower loops and the buffer's class-AB loop had
        no stability figure.
@@ -234,16 +234,17 @@ the other cells' schematics, unless a row says otherwise.
      - No repair was allowed to move R_X,int's temperature coefficient or the
        bank's poly share unseen.
      - ``make drift`` (runs/drift.md) on the drawn cells, codes held at
-       1.8 V: +0.2 % at -40 C and -3.3 % at 125 C at tt (code 13), -0.7 %
-       and -2.7 % at ss with the passives high (code 0), +0.6 % and -4.2 %
+       1.8 V: +0.1 % at -40 C and -3.1 % at 125 C at tt (code 13), -0.8 %
+       and -2.6 % at ss with the passives high (code 0), +0.6 % and -3.4 %
        at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
-       that leaves 2.8 % of the 10 %, although R_X,int's own spread rose
+       that leaves 3.6 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 3.5 % to 5.3 % over tt, slow_cold and fast_hot and the three
-       supplies. At the crossings the worst is 10.7 % (fs at 1.71 V and
-       125 C, runs/trim_crossings.md, ``make trim-crossings``), which misses
-       the 10 % and is listed as open.
+       codes: 3.3 % to 4.6 % over tt, slow_cold and fast_hot and the three
+       supplies. At the crossings the worst is 8.3 % (fs at 1.71 V and
+       125 C, runs/trim_crossings.md, ``make trim-crossings``); it was
+       10.7 % until the mid-rail buffer's lift tap moved half a unit up
+       (runs/trim_fs_crossing.md).
    * - 21
      - The trim's high-frequency correction is a typical constant.
      - serious
@@ -253,10 +254,10 @@ the other cells' schematics, unless a row says otherwise.
      - Procedure tests over the passive spread. The lags and the TIA's pair
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.23 % at ss to +0.11 % at sf against 0.5 % (``make constants``,
+       -0.20 % at ss to +0.14 % at sf against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
-       with the passives high and low is among the crossings (0.86 % and
-       0.38 %, runs/trim_crossings.md).
+       with the passives high and low is among the crossings (0.60 % and
+       0.52 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious
@@ -284,7 +285,7 @@ the other cells' schematics, unless a row says otherwise.
      - The model's lags are internal nodes with ddt, fitted to the phase of
        the X, Z+ and Z- transfers at 400 kHz with their real loads at codes
        0, 16 and 31.
-     - ``model_agreement`` (0.02 % to 1.45 % over the corners and codes in
+     - ``model_agreement`` (0.01 % to 1.19 % over the corners and codes in
        the sign-off run), and row ``model_bit4_weight`` of the project's own,
        at which the planted fault of a bank segment one unit short is aimed
        (2.02 healthy, 1.51 with the fault, at tt).

@@ -339,8 +339,9 @@ and its fix. Open entries say so.
    1 kHz and gives the pair that holds both (3.66 MHz, Q = 0.614 at tt), the
    procedure and the synthetic part use that pair, and the prediction is
    within 0.35 % of the simulated corner at 1.8 V at every sign-off corner
-   and mismatch sample (sign-off run). The fs crossing still misses, for
-   another cause (runs/trim_fs_crossing.md).
+   and mismatch sample (sign-off run). The fs crossing still missed, for
+   another cause (3.7). With the lift tap moved the constants were fitted
+   again at tt (3.67 MHz, Q = 0.612).
 
 7. Verilog-A model
 ==================

@@ -15,19 +15,19 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2135 | 2539 | 2019 | 1608 |
-| Bank bits' sum (Ohm) | 6561 | 7104 | 7692 | 5929 |
-| Y-to-X gain | 0.9621 | 0.9664 | 0.9565 | 0.9359 |
-| Z+ gain | 0.9963 | 0.9961 | 0.9937 | 0.9922 |
-| Z- gain | 0.9957 | 0.9948 | 0.9915 | 0.9911 |
-| X lag (ns) | 5.56 | 6.12 | 5.64 | 5.47 |
-| Z+ lag (ns) | 21.88 | 23.60 | 23.40 | 20.13 |
-| Z- lag (ns) | 37.30 | 40.45 | 40.44 | 34.74 |
-| Cubic at 8 uA (%) | -0.090 | -0.149 | -0.512 | -0.095 |
-| TIA pole (MHz) | 2.211 | 1.799 | 1.761 | 2.691 |
-| TIA pair, natural frequency (MHz) | 3.657 | 3.251 | 3.495 | 4.043 |
-| TIA pair, Q | 0.614 | 0.563 | 0.512 | 0.674 |
-| Model against transistors, corner at code 16 (%) | 0.18 | 0.18 | 0.07 | 0.72 |
+| R_X,int (Ohm) | 2111 | 2524 | 2003 | 1581 |
+| Bank bits' sum (Ohm) | 6552 | 7077 | 7680 | 5924 |
+| Y-to-X gain | 0.9630 | 0.9666 | 0.9574 | 0.9472 |
+| Z+ gain | 0.9962 | 0.9961 | 0.9935 | 0.9914 |
+| Z- gain | 0.9956 | 0.9947 | 0.9912 | 0.9903 |
+| X lag (ns) | 5.51 | 6.12 | 5.62 | 5.20 |
+| Z+ lag (ns) | 21.78 | 23.54 | 23.45 | 20.13 |
+| Z- lag (ns) | 37.12 | 40.33 | 40.44 | 34.52 |
+| Cubic at 8 uA (%) | -0.092 | -0.150 | -0.568 | -0.171 |
+| TIA pole (MHz) | 2.212 | 1.799 | 1.763 | 2.697 |
+| TIA pair, natural frequency (MHz) | 3.667 | 3.257 | 3.511 | 4.072 |
+| TIA pair, Q | 0.612 | 0.562 | 0.510 | 0.671 |
+| Model against transistors, corner at code 16 (%) | 0.20 | 0.18 | 0.03 | 0.47 |
 
 ## 1. Yield
 
@@ -35,12 +35,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.61 | 0.93 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.28 | 1.26 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.76 | 1.38 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.20 | 1.06 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.73 | 0.89 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.42 | 1.33 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.59 | 1.46 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.44 | 0.96 |
 
-The parts took 4.3 min on one core.
+The parts took 3.1 min on one core.
 
 ## 2. Misses and rejections
 
