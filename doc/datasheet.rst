@@ -356,8 +356,8 @@ shown below (``make plots``, extracted).
 
 .. image:: response.png
 
-The corner follows the code of both banks from 556 kHz at code 0 to 283 kHz
-at code 31 at tt, and code 13 gives 396.5 kHz.
+The corner follows the code of both banks from 557.7 kHz at code 0 to
+284.0 kHz at code 31 at tt, and code 13 gives 397.5 kHz.
 
 .. image:: corner_vs_code.png
 
@@ -376,8 +376,8 @@ changes its resistance with the X current. It rises with frequency, because
 the filter's loop holds the integrators' currents less tightly towards the
 corner. The spectrum and the THD against amplitude below are taken on the
 model channel at tt (``make model-thd``). At 8 uA and 20 kHz the model
-channel is 1.2 dB to 1.4 dB lower than the extracted channel at tt and
-slow_cold, 2.6 dB lower at fast_hot and 6.2 dB lower at slow_hot, at the
+channel is 1.1 dB lower than the extracted channel at tt, 2.3 dB lower at
+slow_cold, 3.0 dB lower at fast_hot and 7.0 dB lower at slow_hot, at the
 worst of codes 0, 16 and 31 (``make results``).
 
 .. image:: thd_spectrum.png
@@ -387,9 +387,9 @@ worst of codes 0, 16 and 31 (``make results``).
 THD at 8 uA peak against the input frequency is given below for code 16 on
 the model channel (``make model-thd``). The specification's limit of
 -46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gives
--44.1 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
+-44.6 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
 run by hand with the tone at 100 kHz, a 30 us transient and a 2 ns step),
-against -43.6 dBc on the model.
+against -44.1 dBc on the model.
 
 .. include:: thd_frequency.rst
 
@@ -411,7 +411,7 @@ results``, model run).
 .. include:: model_parameters.rst
 
 The model channel's corner at code 13 agrees with the transistor channel's
-within 0.03 % to 0.61 % over the corners, against the 3 % of row
+within 0.07 % to 0.35 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
 corner runs from 263.6 kHz to 554.5 kHz and its Q from 0.52 to 1.05
 (``make model-grid``).

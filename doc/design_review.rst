@@ -184,8 +184,9 @@ the other cells' schematics, unless a row says otherwise.
        4/15 of a vdd divider instead of I x R of poly on the PTAT current. A
        quarter of the buffer's reference filter MIM returns to vdd, so vg
        ends the supply ramp near its final value.
-     - ``thd`` at slow_hot: -53.1 dBc at code 31. ``startup``: 31.6 us at
-       slow_hot, 36.0 us at slow_cold, the worst corner.
+     - ``thd`` at slow_hot: -51.8 dBc at code 31. ``startup``: 38.5 us at
+       slow_hot, the worst corner, and 34.6 us at slow_cold (``make
+       results``, extracted run).
    * - 16
      - Bank 1 could not reach Q = 0.707 with no source capacitance. Measured
        again on the channel, the floor is set by 5 pF with the passives high

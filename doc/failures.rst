@@ -35,15 +35,15 @@ and its fix. Open entries say so.
    M4 at L = 2, a flat share of the Y current, then a class-AB balance feed
    with a lower bottom sensor) brought it to 2.10 % at worst, at a cost of
    0.94 dB of dynamic range and a channel corner out of its row, and were
-   not kept (runs/ccii_attempts.md). It is 5.6 % at tt and 13.6 % at
-   fast_hot.
+   not kept (runs/ccii_attempts.md). It is 5.4 % at tt and 9.3 % at
+   fast_hot (``make results``, with the lift tap of 3.7).
 
 1.5 R_X,int drift (open)
    R_X,int moves 11 % to 18 % from -40 C to 125 C against 5 % (``ccii``
    bench). The translinear loop's quiescent current rises faster than the
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
-   It is 16.6 % at tt and 24.0 % at fast_hot. A flat, vdd-referenced share
+   It is 16.3 % at tt and 23.6 % at fast_hot. A flat, vdd-referenced share
    of the Y current on top of M2 and M4 at L = 2 met the row at every corner
    (3.34 % at worst) but cost 0.45 dB of dynamic range, which is already
    short, so it was not kept (runs/ccii_attempts.md).
@@ -175,7 +175,9 @@ and its fix. Open entries say so.
    the passives high, and start-up took 52.5 us at ss and 125 C against
    50 us. A quarter of the MIM now returns to vdd, so vg ends the supply ramp
    near its final value, and start-up takes 36.0 us at slow_cold and 31.6 us
-   at slow_hot (``signoff sim signoff/alembic.toml startup``).
+   at slow_hot (``signoff sim signoff/alembic.toml startup``). With the lift
+   tap of 3.7 it takes 34.6 us at slow_cold and 38.5 us at slow_hot (``make
+   results``, extracted run).
 
 3.7 vcm too low at fs and 125 C
    The trim at the fs crossing (fs at 1.71 V) held its corner within 3 % at

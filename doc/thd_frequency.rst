@@ -12,34 +12,34 @@
      - 50 kHz
      - 100 kHz
    * - tt
-     - -83.0
-     - -77.3
-     - -69.4
-     - -63.4
-     - -57.4
-     - -49.4
-     - -43.6
+     - -83.5
+     - -77.8
+     - -69.9
+     - -63.9
+     - -57.9
+     - -49.9
+     - -44.1
    * - slow_cold
-     - -78.9
-     - -73.0
-     - -65.1
-     - -59.1
-     - -53.1
-     - -45.2
-     - -39.9
+     - -79.3
+     - -73.4
+     - -65.5
+     - -59.5
+     - -53.5
+     - -45.6
+     - -40.3
    * - slow_hot
-     - -83.4
-     - -78.1
-     - -70.3
-     - -64.3
-     - -58.3
-     - -50.4
-     - -45.5
+     - -84.8
+     - -79.3
+     - -71.4
+     - -65.4
+     - -59.4
+     - -51.5
+     - -46.7
    * - fast_hot
-     - -78.1
-     - -72.6
-     - -64.8
-     - -58.8
-     - -52.8
-     - -44.8
-     - -38.9
+     - -82.1
+     - -77.3
+     - -69.8
+     - -63.8
+     - -57.8
+     - -49.8
+     - -43.8

@@ -13,17 +13,19 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2135 | 2539 | 2019 | 1608 |
-| Bank bits' sum (Ohm) | 6561 | 7104 | 7692 | 5929 |
-| Y-to-X gain | 0.9621 | 0.9664 | 0.9565 | 0.9359 |
-| Z+ gain | 0.9963 | 0.9961 | 0.9937 | 0.9922 |
-| Z- gain | 0.9957 | 0.9948 | 0.9915 | 0.9911 |
-| X lag (ns) | 5.56 | 6.12 | 5.64 | 5.47 |
-| Z+ lag (ns) | 21.88 | 23.60 | 23.40 | 20.13 |
-| Z- lag (ns) | 37.30 | 40.45 | 40.44 | 34.74 |
-| Cubic at 8 uA (%) | -0.090 | -0.149 | -0.512 | -0.095 |
-| TIA pole (MHz) | 2.211 | 1.799 | 1.761 | 2.691 |
-| Model against transistors, corner at code 16 (%) | 0.18 | 0.18 | 0.07 | 0.72 |
+| R_X,int (Ohm) | 2111 | 2524 | 2003 | 1581 |
+| Bank bits' sum (Ohm) | 6552 | 7077 | 7680 | 5924 |
+| Y-to-X gain | 0.9630 | 0.9666 | 0.9574 | 0.9472 |
+| Z+ gain | 0.9962 | 0.9961 | 0.9935 | 0.9914 |
+| Z- gain | 0.9956 | 0.9947 | 0.9912 | 0.9903 |
+| X lag (ns) | 5.51 | 6.12 | 5.62 | 5.20 |
+| Z+ lag (ns) | 21.78 | 23.54 | 23.45 | 20.13 |
+| Z- lag (ns) | 37.12 | 40.33 | 40.44 | 34.52 |
+| Cubic at 8 uA (%) | -0.092 | -0.150 | -0.568 | -0.171 |
+| TIA pole (MHz) | 2.212 | 1.799 | 1.763 | 2.697 |
+| TIA pair, natural frequency (MHz) | 3.667 | 3.257 | 3.511 | 4.072 |
+| TIA pair, Q | 0.612 | 0.562 | 0.510 | 0.671 |
+| Model against transistors, corner at code 16 (%) | 0.20 | 0.18 | 0.03 | 0.47 |
 
 ## 1. THD against amplitude
 
@@ -31,18 +33,18 @@ The table below gives THD in dBc at 20 kHz.
 
 | Corner | Code | 1 uA | 2 uA | 4 uA | 8 uA | 12 uA |
 |---|---|---|---|---|---|---|
-| tt | 0 | -75.3 | -69.3 | -63.3 | -57.4 | -54.0 |
-| tt | 16 | -75.3 | -69.3 | -63.3 | -57.4 | -54.0 |
-| tt | 31 | -75.3 | -69.3 | -63.3 | -57.4 | -54.0 |
-| slow_cold | 0 | -71.0 | -65.0 | -59.0 | -53.1 | -49.7 |
-| slow_cold | 16 | -71.0 | -65.0 | -59.0 | -53.1 | -49.7 |
-| slow_cold | 31 | -71.0 | -65.0 | -59.0 | -53.1 | -49.7 |
-| slow_hot | 0 | -77.1 | -71.0 | -64.9 | -58.7 | -53.9 |
-| slow_hot | 16 | -77.0 | -71.0 | -64.8 | -58.3 | -53.2 |
-| slow_hot | 31 | -77.0 | -70.9 | -64.7 | -57.9 | -52.6 |
-| fast_hot | 0 | -71.0 | -65.0 | -58.9 | -53.0 | -49.9 |
-| fast_hot | 16 | -71.0 | -65.0 | -58.9 | -52.8 | -49.3 |
-| fast_hot | 31 | -71.0 | -65.0 | -58.9 | -52.7 | -49.1 |
+| tt | 0 | -75.8 | -69.8 | -63.8 | -57.9 | -54.5 |
+| tt | 16 | -75.8 | -69.8 | -63.8 | -57.9 | -54.5 |
+| tt | 31 | -75.8 | -69.8 | -63.8 | -57.9 | -54.5 |
+| slow_cold | 0 | -71.4 | -65.4 | -59.4 | -53.5 | -50.1 |
+| slow_cold | 16 | -71.4 | -65.4 | -59.4 | -53.5 | -50.0 |
+| slow_cold | 31 | -71.4 | -65.4 | -59.4 | -53.5 | -50.0 |
+| slow_hot | 0 | -78.6 | -72.5 | -66.4 | -60.0 | -55.2 |
+| slow_hot | 16 | -78.5 | -72.4 | -66.2 | -59.4 | -54.2 |
+| slow_hot | 31 | -78.4 | -72.3 | -66.0 | -58.8 | -53.3 |
+| fast_hot | 0 | -76.0 | -70.0 | -64.0 | -57.9 | -54.3 |
+| fast_hot | 16 | -76.0 | -70.0 | -63.9 | -57.8 | -54.1 |
+| fast_hot | 31 | -76.0 | -70.0 | -63.9 | -57.7 | -54.0 |
 
 ## 2. THD against frequency
 
@@ -50,22 +52,22 @@ The table below gives THD in dBc at 8 uA peak.
 
 | Corner | Code | 1 kHz | 2 kHz | 5 kHz | 10 kHz | 20 kHz | 50 kHz | 100 kHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | -83.0 | -77.3 | -69.4 | -63.4 | -57.4 | -49.4 | -43.5 (miss) |
-| tt | 16 | -83.0 | -77.3 | -69.4 | -63.4 | -57.4 | -49.4 | -43.6 (miss) |
-| tt | 31 | -83.0 | -77.3 | -69.4 | -63.4 | -57.4 | -49.4 | -44.2 (miss) |
-| slow_cold | 0 | -78.9 | -73.1 | -65.2 | -59.1 | -53.1 | -45.2 (miss) | -39.3 (miss) |
-| slow_cold | 16 | -78.9 | -73.0 | -65.1 | -59.1 | -53.1 | -45.2 (miss) | -39.9 (miss) |
-| slow_cold | 31 | -78.9 | -73.0 | -65.1 | -59.1 | -53.1 | -45.2 (miss) | -41.1 (miss) |
-| slow_hot | 0 | -83.7 | -78.4 | -70.7 | -64.7 | -58.7 | -50.7 | -44.9 (miss) |
-| slow_hot | 16 | -83.4 | -78.1 | -70.3 | -64.3 | -58.3 | -50.4 | -45.5 (miss) |
-| slow_hot | 31 | -83.1 | -77.7 | -69.9 | -63.9 | -57.9 | -50.1 | -46.8 |
-| fast_hot | 0 | -78.3 | -72.8 | -65.0 | -59.0 | -53.0 | -45.0 (miss) | -39.0 (miss) |
-| fast_hot | 16 | -78.1 | -72.6 | -64.8 | -58.8 | -52.8 | -44.8 (miss) | -38.9 (miss) |
-| fast_hot | 31 | -78.0 | -72.5 | -64.7 | -58.7 | -52.7 | -44.7 (miss) | -39.1 (miss) |
+| tt | 0 | -83.5 | -77.8 | -69.9 | -63.9 | -57.9 | -49.9 | -44.0 (miss) |
+| tt | 16 | -83.5 | -77.8 | -69.9 | -63.9 | -57.9 | -49.9 | -44.1 (miss) |
+| tt | 31 | -83.5 | -77.8 | -69.9 | -63.9 | -57.9 | -49.9 | -44.7 (miss) |
+| slow_cold | 0 | -79.3 | -73.5 | -65.5 | -59.5 | -53.5 | -45.6 (miss) | -39.7 (miss) |
+| slow_cold | 16 | -79.3 | -73.4 | -65.5 | -59.5 | -53.5 | -45.6 (miss) | -40.3 (miss) |
+| slow_cold | 31 | -79.3 | -73.4 | -65.5 | -59.5 | -53.5 | -45.6 (miss) | -41.5 (miss) |
+| slow_hot | 0 | -85.3 | -79.8 | -72.0 | -66.0 | -60.0 | -52.0 | -46.2 |
+| slow_hot | 16 | -84.8 | -79.3 | -71.4 | -65.4 | -59.4 | -51.5 | -46.7 |
+| slow_hot | 31 | -84.3 | -78.7 | -70.9 | -64.9 | -58.8 | -51.1 | -48.0 |
+| fast_hot | 0 | -82.2 | -77.4 | -69.9 | -63.9 | -57.9 | -49.9 | -43.9 (miss) |
+| fast_hot | 16 | -82.1 | -77.3 | -69.8 | -63.8 | -57.8 | -49.8 | -43.8 (miss) |
+| fast_hot | 31 | -82.1 | -77.3 | -69.7 | -63.8 | -57.7 | -49.7 | -44.0 (miss) |
 
 ## 3. Summary
 
-Of 132 points, 132 ran and 17 missed the limit or failed. The worst THD is -38.9 dBc, at fast_hot, code 16, 8 uA and 100 kHz. The records took 30 min on 3 cores.
+Of 132 points, 132 ran and 12 missed the limit or failed. The worst THD is -39.7 dBc, at slow_cold, code 0, 8 uA and 100 kHz. The records took 24 min on 3 cores.
 
 The output spectrum at tt, code 16, 8 uA and 20 kHz is kept in runs/model_thd_spectrum.csv, from build/records/model_thd/tt/code_16_8ua_20khz.
 
@@ -75,20 +77,15 @@ The table below lists every point that missed the limit or failed.
 
 | Corner | Code | Amplitude (uA) | Frequency (kHz) | THD (dBc) | Reason |
 |---|---|---|---|---|---|
-| tt | 0 | 8 | 100 | -43.5 | above -46 dBc |
-| tt | 16 | 8 | 100 | -43.6 | above -46 dBc |
-| tt | 31 | 8 | 100 | -44.2 | above -46 dBc |
-| slow_cold | 0 | 8 | 50 | -45.2 | above -46 dBc |
-| slow_cold | 0 | 8 | 100 | -39.3 | above -46 dBc |
-| slow_cold | 16 | 8 | 50 | -45.2 | above -46 dBc |
-| slow_cold | 16 | 8 | 100 | -39.9 | above -46 dBc |
-| slow_cold | 31 | 8 | 50 | -45.2 | above -46 dBc |
-| slow_cold | 31 | 8 | 100 | -41.1 | above -46 dBc |
-| slow_hot | 0 | 8 | 100 | -44.9 | above -46 dBc |
-| slow_hot | 16 | 8 | 100 | -45.5 | above -46 dBc |
-| fast_hot | 0 | 8 | 50 | -45.0 | above -46 dBc |
-| fast_hot | 0 | 8 | 100 | -39.0 | above -46 dBc |
-| fast_hot | 16 | 8 | 50 | -44.8 | above -46 dBc |
-| fast_hot | 16 | 8 | 100 | -38.9 | above -46 dBc |
-| fast_hot | 31 | 8 | 50 | -44.7 | above -46 dBc |
-| fast_hot | 31 | 8 | 100 | -39.1 | above -46 dBc |
+| tt | 0 | 8 | 100 | -44.0 | above -46 dBc |
+| tt | 16 | 8 | 100 | -44.1 | above -46 dBc |
+| tt | 31 | 8 | 100 | -44.7 | above -46 dBc |
+| slow_cold | 0 | 8 | 50 | -45.6 | above -46 dBc |
+| slow_cold | 0 | 8 | 100 | -39.7 | above -46 dBc |
+| slow_cold | 16 | 8 | 50 | -45.6 | above -46 dBc |
+| slow_cold | 16 | 8 | 100 | -40.3 | above -46 dBc |
+| slow_cold | 31 | 8 | 50 | -45.6 | above -46 dBc |
+| slow_cold | 31 | 8 | 100 | -41.5 | above -46 dBc |
+| fast_hot | 0 | 8 | 100 | -43.9 | above -46 dBc |
+| fast_hot | 16 | 8 | 100 | -43.8 | above -46 dBc |
+| fast_hot | 31 | 8 | 100 | -44.0 | above -46 dBc |
