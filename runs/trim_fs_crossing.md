@@ -38,12 +38,12 @@ At that corner the buffer as it was gave 605 Ohm at 100 kHz (238 Ohm at 27 C): v
 | 2: lift tap half a unit up (kept) | 0.626 V | 424 Ohm | 391.7 / 366.7 | 2.07 % | 8.34 % | 56.47 dB |
 | 3: folded follower and the half-unit tap | 0.579 V | 15.9 Ohm | 404.1 / 375.1 | 1.02 % | 7.25 % | 56.32 dB |
 
-Attempt 1. The cascode was removed and the eighteen follower fingers drain into a fold node, which four nfet_01v8_lvt fingers (w = 2, gate on vbn) carry to driven; the five sinks moved to the fold node with a sixth at half width, the drivep source and the floating pair were doubled so that the fold runs at 5 uA, and the reference followers drain into a copy of the fold (one finger over a sink of one and an eighth units). With the first cut's compensation (the 22 um MIM, l = 5 in its leg, the 2 kOhm snubber) its margin is 59.9 to 71.0 degrees at the four sign-off corners, 7.6 Ohm to 19.7 Ohm at 100 kHz and 69 Ohm to 100 Ohm at 1 MHz; with the present smaller leg the margin fell to 40 to 52 degrees. Feeding the fold into drivep instead, as runs/vcm_impedance.md did, gave no better margin. The trim now lands within 0.84 % at 27 C, so the buffer's share of the prediction's error is gone, but the saturated follower has the smaller V_SG and vcm fell 62 mV. At 125 C the corner fell to 334.2 kHz: M4 has about 0.07 V of V_SD left, and R_X rises.
+Attempt 1. The cascode was removed and the eighteen follower fingers drain into a fold node, which four nfet_01v8_lvt fingers (w = 2, gate on vbn) carry to driven; the five sinks moved to the fold node with a sixth at half width, the drivep source and the floating pair were doubled so that the fold runs at 5 uA, and the reference followers drain into a copy of the fold (one finger over a sink of one and an eighth units). With the first cut's compensation (the 22 um MIM, l = 5 in its leg, the 2 kOhm snubber) its margin is 59.9 to 71.0 degrees at the four sign-off corners, 7.6 Ohm to 19.7 Ohm at 100 kHz and 69 Ohm to 100 Ohm at 1 MHz; with the present smaller leg the margin fell to 40 to 52 degrees. Feeding the fold into drivep instead, as runs/vcm_impedance.md did, gave no better margin. The trim now lands within 0.84 % at 27 C, so the buffer's share of the error at 27 C is gone, but the saturated follower has the smaller V_SG and vcm fell 62 mV. At 125 C the corner fell to 334.2 kHz: M4 has about 0.07 V of V_SD left, and R_X rises.
 
-Attempt 2. The stack's tenth unit was split in two and the lift tap moved between the halves, six and a half units above vss, which raises vcm by 15 mV at slow_cold, 26 mV at tt, 38 mV at fast_hot and 24 mV at fs and 125 C (operating points of the vcm_loop deck at code 13). The follower keeps its cascode. The buffer at fs improves only in part (424 Ohm), but both the buffer and M4 gain headroom, and the drift is 8.34 %. The sign-off run on this cell (`signoff run signoff/alembic.toml`, 1123 s) passed 39 of 44 items, and only the pending rows failed, each with a better figure than before: dynamic range 56.47 dB, buffer 53.8 Ohm at 100 kHz and 60.3 Ohm at 1 MHz, tracking 9.28 %, R_X,int drift 23.6 %. THD is -51.24 dBc at worst (slow_cold, code 31, 0.5 dB below the six-unit tap's there), and the worst over the corners improves from -50.1 dBc to -51.24 dBc, since fast_hot gains.
+Attempt 2. The stack's tenth unit was split in two and the lift tap moved between the halves, six and a half units above vss, which raises vcm by 15 mV at slow_cold, 26 mV at tt, 38 mV at fast_hot and 24 mV at fs and 125 C (operating points of the vcm_loop deck at code 13). The follower keeps its cascode. The buffer at fs improves only in part (424 Ohm), but both the buffer and M4 gain headroom, and the drift is 8.34 %. The sign-off run on this cell (`signoff run signoff/alembic.toml`, 1123 s, before the procedure's constants were fitted again on it) passed 39 of 44 items, and only the pending rows failed, each with a better figure than before: dynamic range 56.47 dB, buffer 53.8 Ohm at 100 kHz and 60.3 Ohm at 1 MHz, tracking 9.28 %, R_X,int drift 23.6 %. THD is -51.24 dBc at worst (slow_cold, code 31, 0.5 dB worse than with the six-unit tap there), and the worst over the corners improves from -50.1 dBc to -51.24 dBc, since fast_hot gains.
 
 Attempt 3. Attempt 1's buffer with attempt 2's tap gives the smallest drift, 7.25 %, and meets the 100 kHz impedance at the four sign-off corners (7.5 Ohm to 19.7 Ohm), but the dynamic range falls to 56.32 dB and the 1 MHz figure rises to 99.4 Ohm at slow_hot. Its THD at slow_cold and slow_hot, and the rest of the sign-off, were not run.
 
 ## Result
 
-The cell holds attempt 2. `make trim-crossings` on it gives the table of runs/trim_crossings.md.
+The cell holds attempt 2. The procedure's constants were then fitted again at tt on it (`make constants`, runs/trim_constants.md), and `make trim-crossings`, run before and after that fit, gave the same codes and figures, the table of runs/trim_crossings.md.
