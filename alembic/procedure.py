@@ -54,11 +54,11 @@ MIM_B_FARAD          = 55.5e-12
 BANK_SPAN_OHM        = 6850.0
 X_SIDE_FARAD         = 1.2e-12
 NODE_B_DEVICE_FARAD  = 1.4e-12
-LAG_X_SECOND         = 5.51e-9
+LAG_X_SECOND         = 5.53e-9
 LAG_ZP_SECOND        = 21.8e-9
-LAG_ZN_SECOND        = 37.1e-9
-TIA_NATURAL_HZ       = 3.67e6
-TIA_Q                = 0.612
+LAG_ZN_SECOND        = 37.2e-9
+TIA_NATURAL_HZ       = 3.66e6
+TIA_Q                = 0.613
 
 # Reading ranges
 FORCE_MAX_A          = 8e-6

@@ -8,12 +8,13 @@
 * Y branch replica
 * ------------------------------------------------------------
 * The ccii's M1 and M2 fingers at its own 2.5 uA, under vdd, then sixteen
-* equal units to vss. The lift tap sits six and a half units above vss, one
-* and a half below the middle, so vref lands below the diodes' centre by the
-* extra V_SD that the Y branch's PMOS source needs over its NMOS sink. At six
-* units vcm sat 15 mV to 38 mV lower, and at fs, 1.71 V and 125 C the
-* follower and its cascode had 0.17 V between them and the conveyors' M4
-* ran short of V_SD. The tap three units above vss biases the cascodes.
+* equal units to vss. The lift tap sits six and a quarter units above vss,
+* so vref lands below the diodes' centre by the extra V_SD that the Y
+* branch's PMOS source needs over its NMOS sink. At six units vcm sat too
+* low at fs, 1.71 V and 125 C: the follower and its cascode had 0.17 V
+* between them and the conveyors' M4 ran short of V_SD. At six and a half
+* the higher vcm gave M4 so much V_SD at fast_hot that R_X,int fell below
+* the bank's span. The tap three units above vss biases the cascodes.
 xm1a   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1c   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -35,8 +36,8 @@ xru6   ru5   ru6   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru7   ru6   ru7   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru8   ru7   ru8   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru9   ru8   ru9   vss sky130_fd_pr__res_high_po w=0.35 l=22.5
-xru10a ru9   lift  vss sky130_fd_pr__res_high_po w=0.35 l=11.25
-xru10b lift  ru10  vss sky130_fd_pr__res_high_po w=0.35 l=11.25
+xru10a ru9   lift  vss sky130_fd_pr__res_high_po w=0.35 l=16.875
+xru10b lift  ru10  vss sky130_fd_pr__res_high_po w=0.35 l=5.625
 xru11  ru10  ru11  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru12  ru11  ru12  vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xru13  ru12  ctap  vss sky130_fd_pr__res_high_po w=0.35 l=22.5

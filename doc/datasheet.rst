@@ -238,9 +238,9 @@ off both capacitor readings. It then picks code2 for the corner and code1 for
 Q within 3 % of 0.707 and prints both codes with the predicted corner and Q.
 The only constants are the conveyors' lags and the TIA's pole pair, fitted on
 the extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.20 % to +0.14 % (tt, ss, ff, sf and fs)
-against the 0.5 % that the error budget gives them, and by -0.17 % to
-+0.19 % with the rho scale and the X side as well (``make constants``).
+moves the predicted corner by -0.21 % to +0.14 % (tt, ss, ff, sf and fs)
+against the 0.5 % that the error budget gives them, and by -0.13 % to
++0.20 % with the rho scale and the X side as well (``make constants``).
 
 .. list-table::
    :header-rows: 1
@@ -249,15 +249,15 @@ against the 0.5 % that the error budget gives them, and by -0.17 % to
    * - Constant
      - Value
    * - X lag
-     - 5.51 ns
+     - 5.53 ns
    * - Z+ lag
      - 21.8 ns
    * - Z- lag
-     - 37.1 ns
+     - 37.2 ns
    * - TIA pole pair, natural frequency
-     - 3.67 MHz
+     - 3.66 MHz
    * - TIA pole pair, Q
-     - 0.612
+     - 0.613
    * - Bank span in rho units
      - 6850 Ohm
    * - X side of an open return
@@ -307,13 +307,13 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 0.72 to 2.07
-     - 4.24 to 8.34
+     - 0.87 to 2.49
+     - 4.38 to 9.40
    * - tt, passives high and low
      -
      -
-     - 0.52 to 0.60
-     - 3.39 to 3.53
+     - 0.41 to 0.72
+     - 3.58 to 3.72
    * - Limit
      -
      -
@@ -321,12 +321,12 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - 10
 
 The largest drift is at fs with 1.71 V and no source capacitance, where the
-trimmed corner falls from 391.7 kHz at 27 C to 366.7 kHz at 125 C, 8.3 % from
+trimmed corner falls from 390.0 kHz at 27 C to 362.4 kHz at 125 C, 9.4 % from
 400 kHz. fs is a crossing that the ranges allow, not one of the sign-off
 corners. There vcm sits lowest, and both the mid-rail buffer and the
-conveyors' M4 run short of headroom at 125 C; with the buffer's lift tap half
-a unit lower the drift was 10.7 % (runs/trim_fs_crossing.md, three recorded
-attempts). Over 200 virtual
+conveyors' M4 run short of headroom at 125 C; with the buffer's lift tap a
+quarter unit lower the drift was 10.7 % (runs/trim_fs_crossing.md, four
+recorded attempts). Over 200 virtual
 parts a corner drawn across the passive spread and the source's range, the
 procedure trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).

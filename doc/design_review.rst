@@ -242,9 +242,9 @@ the other cells' schematics, unless a row says otherwise.
        that leaves 3.6 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
        codes: 3.3 % to 4.6 % over tt, slow_cold and fast_hot and the three
-       supplies. At the crossings the worst is 8.3 % (fs at 1.71 V and
+       supplies. At the crossings the worst is 9.4 % (fs at 1.71 V and
        125 C, runs/trim_crossings.md, ``make trim-crossings``); it was
-       10.7 % until the mid-rail buffer's lift tap moved half a unit up
+       10.7 % until the mid-rail buffer's lift tap moved a quarter unit up
        (runs/trim_fs_crossing.md).
    * - 21
      - The trim's high-frequency correction is a typical constant.
@@ -255,10 +255,10 @@ the other cells' schematics, unless a row says otherwise.
      - Procedure tests over the passive spread. The lags and the TIA's pair
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.20 % at ss to +0.14 % at sf against 0.5 % (``make constants``,
+       -0.21 % at ss to +0.14 % at sf against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
-       with the passives high and low is among the crossings (0.60 % and
-       0.52 %, runs/trim_crossings.md).
+       with the passives high and low is among the crossings (0.72 % and
+       0.41 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious

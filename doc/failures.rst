@@ -151,9 +151,9 @@ and its fix. Open entries say so.
    74.2 Ohm at 1 MHz. A folded follower gave 7 Ohm to 10 Ohm at 100 kHz at
    every corner but cost 0.07 dB of dynamic range at fast_hot and lowered
    vcm by up to 54 mV, so it was not kept (the mid-rail buffer's recorded
-   attempts in runs/). With the lift tap half a unit higher (3.7) the
-   sign-off run gives 14.5 Ohm to 53.8 Ohm at 100 kHz and 42.1 Ohm to
-   60.3 Ohm at 1 MHz.
+   attempts in runs/). With the lift tap a quarter unit higher (3.7) the
+   ``vcm_loop`` bench gives 15.9 Ohm to 62.0 Ohm at 100 kHz and 43.9 Ohm to
+   64.7 Ohm at 1 MHz.
 
 3.3 Class-AB idle current spread
    The first floating control pair's density did not match its diodes, so the
@@ -187,10 +187,14 @@ and its fix. Open entries say so.
    triode (605 Ohm at 100 kHz), and the conveyors' M4, whose drain the
    bottom sensor holds at 0.475 V, had about 0.13 V of V_SD. A folded
    follower (7 Ohm to 20 Ohm) lowered vcm by 62 mV and the corner fell to
-   334.2 kHz, so M4's headroom is the larger part. The lift tap now sits six
-   and a half units above vss, which raises vcm by 15 mV to 38 mV, and the
-   drift at the fs crossing is 8.3 % (``make trim-crossings``; the attempts
-   are recorded with the fs crossing's runs in runs/).
+   334.2 kHz, so M4's headroom is the larger part. With the lift tap six
+   and a half units above vss (vcm 15 mV to 38 mV higher) the drift was
+   8.3 %, but the higher vcm at fast_hot gave M4 enough V_SD that the
+   conveyor's R_X,int fell to 1593.4 Ohm against the 1600 Ohm of its own
+   row, which the clean-clone CI caught. The tap now sits six and a quarter
+   units above vss: R_X,int is 1605.1 Ohm at fast_hot and the drift at the
+   fs crossing 9.4 % (``make trim-crossings``; the attempts are recorded
+   with the fs crossing's runs in runs/).
 
 4. Channel
 ==========
@@ -343,7 +347,7 @@ and its fix. Open entries say so.
    within 0.35 % of the simulated corner at 1.8 V at every sign-off corner
    and mismatch sample (sign-off run). The fs crossing still missed, for
    another cause (3.7). With the lift tap moved the constants were fitted
-   again at tt (3.67 MHz, Q = 0.612).
+   again at tt (3.66 MHz, Q = 0.613).
 
 7. Verilog-A model
 ==================

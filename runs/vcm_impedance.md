@@ -100,6 +100,6 @@ The power bench also reports the output offset, 27.46 mV at slow_hot against 27.
 
 Only the folded follower met the 100 kHz row, with 7 Ohm to 10 Ohm at every corner. Keeping it needs its added noise paid for elsewhere, and the lift tap re-centred for the lower vcm with a THD check at slow_cold and slow_hot. The 1 MHz row needs two to two and a half times attempt 1's loop gain at 1 MHz, which a smaller compensation leg alone cannot give above 55 degrees.
 
-## Later change: lift tap half a unit up
+## Later change: lift tap a quarter unit up
 
-The trim at the fs crossing later moved the lift tap from six to six and a half units above vss, which raises vcm by 15 mV to 38 mV over the sign-off corners and gives the follower and its cascode that much more headroom (runs/trim_fs_crossing.md, attempt 2). The sign-off run on it (`signoff run signoff/alembic.toml`) gives 14.5 Ohm to 53.8 Ohm at 100 kHz (fast_hot worst), 42.1 Ohm to 60.3 Ohm at 1 MHz (slow_hot worst) and 72.5 degrees to 84.0 degrees of margin. The same runs gave the folded follower with the higher tap 7.5 Ohm to 19.7 Ohm at 100 kHz, 69 Ohm to 99 Ohm at 1 MHz, 60 to 71 degrees, and 56.32 dB of dynamic range at fast_hot and code 0; it was not kept.
+The trim at the fs crossing later moved the lift tap from six to six and a quarter units above vss, which raises vcm by 8 mV to 19 mV over the sign-off corners and gives the follower and its cascode that much more headroom (runs/trim_fs_crossing.md, attempt 4). The vcm_loop bench on it gives 15.9 Ohm to 62.0 Ohm at 100 kHz (fast_hot worst), 43.9 Ohm to 64.7 Ohm at 1 MHz (fast_hot worst) and 73.0 degrees to 84.1 degrees of margin. Six and a half units gave 14.5 Ohm to 53.8 Ohm and 42.1 Ohm to 60.3 Ohm (sign-off run) but cost the conveyor's R_X,int row at fast_hot. The folded follower with the half-unit tap gave 7.5 Ohm to 19.7 Ohm at 100 kHz, 69 Ohm to 99 Ohm at 1 MHz, 60 to 71 degrees, and 56.32 dB of dynamic range at fast_hot and code 0; it was not kept.
