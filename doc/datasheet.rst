@@ -285,25 +285,25 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - Error at 27 C (%)
      - Drift, -40 C to 125 C (%)
    * - tt
-     - 18, 13
+     - 17, 12
      - 10, 13
-     - 0.63 to 1.47
-     - 3.79 to 4.56
+     - 0.84 to 1.26
+     - 3.37 to 4.12
    * - slow_cold process, passives high
      - 8, 3
      - 2, 3
-     - 0.47 to 1.91
-     - 3.26 to 4.42
+     - 0.42 to 1.91
+     - 3.37 to 4.46
    * - fast_hot process, passives low
      - 31, 27
      - 20, 27
-     - 0.41 to 0.72
-     - 3.31 to 4.24
+     - 0.37 to 0.87
+     - 3.76 to 4.70
    * - tt, 8 mismatch samples
      - 17 to 18, 12 to 13
      - 9 to 10, 12 to 13
-     - 0.50 to 1.09
-     - 2.58 to 3.94
+     - 0.38 to 1.07
+     - 2.51 to 4.12
    * - sf, fs, ff at 1.71 V
      -
      -
@@ -356,8 +356,8 @@ shown below (``make plots``, extracted).
 
 .. image:: response.png
 
-The corner follows the code of both banks from 557.7 kHz at code 0 to
-284.0 kHz at code 31 at tt, and code 13 gives 397.5 kHz.
+The corner follows the code of both banks from 557.0 kHz at code 0 to
+283.7 kHz at code 31 at tt, and code 13 gives 397.0 kHz.
 
 .. image:: corner_vs_code.png
 
@@ -376,8 +376,8 @@ changes its resistance with the X current. It rises with frequency, because
 the filter's loop holds the integrators' currents less tightly towards the
 corner. The spectrum and the THD against amplitude below are taken on the
 model channel at tt (``make model-thd``). At 8 uA and 20 kHz the model
-channel is 1.1 dB lower than the extracted channel at tt, 2.3 dB lower at
-slow_cold, 3.0 dB lower at fast_hot and 7.0 dB lower at slow_hot, at the
+channel is 1.0 dB lower than the extracted channel at tt, 1.7 dB lower at
+slow_cold, 2.8 dB lower at fast_hot and 6.6 dB lower at slow_hot, at the
 worst of codes 0, 16 and 31 (``make results``).
 
 .. image:: thd_spectrum.png
@@ -387,9 +387,9 @@ worst of codes 0, 16 and 31 (``make results``).
 THD at 8 uA peak against the input frequency is given below for code 16 on
 the model channel (``make model-thd``). The specification's limit of
 -46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gives
--44.6 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
+-44.3 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
 run by hand with the tone at 100 kHz, a 30 us transient and a 2 ns step),
-against -44.1 dBc on the model.
+against -43.9 dBc on the model.
 
 .. include:: thd_frequency.rst
 
@@ -411,9 +411,9 @@ results``, model run).
 .. include:: model_parameters.rst
 
 The model channel's corner at code 13 agrees with the transistor channel's
-within 0.07 % to 0.35 % over the corners, against the 3 % of row
+within 0.05 % to 0.46 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
-corner runs from 263.6 kHz to 554.5 kHz and its Q from 0.52 to 1.05
+corner runs from 263.3 kHz to 553.9 kHz and its Q from 0.52 to 1.05
 (``make model-grid``).
 
 7. Layout

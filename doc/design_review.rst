@@ -52,8 +52,8 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 5.3 % to 9.3 % against 1 % (sign-off run), 2.10 % at best
-       in three recorded attempts (runs/ccii_attempts.md).
+       pending: 5.4 % to 11.0 % against 1 % (``make results``, extracted),
+       2.10 % at best in three recorded attempts (runs/ccii_attempts.md).
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
        -3.9 % with Z gains at +/-2 %).
@@ -62,7 +62,7 @@ in the pending list of the sign-off configuration.
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
        ``trim_error`` (1.91 % worst, slow_cold at 1.71 V) and
-       ``trim_error_mismatch`` (0.50 % to 1.09 % over 8 samples at tt), both
+       ``trim_error_mismatch`` (0.38 % to 1.07 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -71,11 +71,11 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.41 % to 1.91 % over
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.37 % to 1.91 % over
        tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies within
        0.32 % of the procedure's own prediction at every corner and sample,
-       so the error is the step (the prediction itself is 396.2 kHz to
-       404.0 kHz) and the supply (-0.9 % to +0.7 % from 1.8 V to 1.71 V
+       so the error is the step (the prediction itself is 396.1 kHz to
+       403.8 kHz) and the supply (-0.9 % to +0.7 % from 1.8 V to 1.71 V
        and 1.89 V).
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
@@ -99,7 +99,7 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 15.4 % to 23.6 %; met in two of three recorded attempts
+       pending at 15.5 % to 23.8 %; met in two of three recorded attempts
        at a cost to ``dynamic_range``, runs/ccii_attempts.md).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
@@ -184,8 +184,8 @@ the other cells' schematics, unless a row says otherwise.
        4/15 of a vdd divider instead of I x R of poly on the PTAT current. A
        quarter of the buffer's reference filter MIM returns to vdd, so vg
        ends the supply ramp near its final value.
-     - ``thd`` at slow_hot: -51.8 dBc at code 31. ``startup``: 38.5 us at
-       slow_hot, the worst corner, and 34.6 us at slow_cold (``make
+     - ``thd`` at slow_hot: -51.8 dBc at code 31. ``startup``: 35.7 us at
+       slow_hot, the worst corner, and 35.5 us at slow_cold (``make
        results``, extracted run).
    * - 16
      - Bank 1 could not reach Q = 0.707 with no source capacitance. Measured
@@ -206,9 +206,10 @@ the other cells' schematics, unless a row says otherwise.
      - serious
      - Third attempt from a ranked ``.noise`` summary in two bands: 10 pF on
        the buffer's cascode tap and twice the vbn decoupling.
-     - ``dynamic_range`` stays *pending* at 56.47 dB (sign-off run), with
-       the three attempts and the analysis in runs/dynamic_range.md. THD
-       holds at every corner (-51.24 dBc worst, at slow_cold).
+     - ``dynamic_range`` stays *pending* at 56.46 dB (``make results``,
+       extracted), with the three attempts and the analysis in
+       runs/dynamic_range.md. THD holds at every corner (-51.55 dBc worst,
+       at slow_cold).
    * - 18
      - The sensors' flipped-follower loops and the buffer's class-AB loop had
        no stability figure.
@@ -235,13 +236,13 @@ the other cells' schematics, unless a row says otherwise.
      - No repair was allowed to move R_X,int's temperature coefficient or the
        bank's poly share unseen.
      - ``make drift`` (runs/drift.md) on the drawn cells, codes held at
-       1.8 V: +0.1 % at -40 C and -3.1 % at 125 C at tt (code 13), -0.8 %
-       and -2.6 % at ss with the passives high (code 0), +0.6 % and -3.4 %
+       1.8 V: +0.2 % at -40 C and -3.2 % at 125 C at tt (code 13), -0.8 %
+       and -2.6 % at ss with the passives high (code 0), +0.6 % and -3.7 %
        at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
-       that leaves 3.6 % of the 10 %, although R_X,int's own spread rose
+       that leaves 3.3 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 3.3 % to 4.6 % over tt, slow_cold and fast_hot and the three
+       codes: 3.4 % to 4.7 % over tt, slow_cold and fast_hot and the three
        supplies. At the crossings the worst is 9.4 % (fs at 1.71 V and
        125 C, runs/trim_crossings.md, ``make trim-crossings``); it was
        10.7 % until the mid-rail buffer's lift tap moved a quarter unit up

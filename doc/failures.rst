@@ -35,7 +35,7 @@ and its fix. Open entries say so.
    M4 at L = 2, a flat share of the Y current, then a class-AB balance feed
    with a lower bottom sensor) brought it to 2.10 % at worst, at a cost of
    0.94 dB of dynamic range and a channel corner out of its row, and were
-   not kept (runs/ccii_attempts.md). It is 5.4 % at tt and 9.3 % at
+   not kept (runs/ccii_attempts.md). It is 5.5 % at tt and 11.0 % at
    fast_hot (``make results``, with the lift tap of 3.7).
 
 1.5 R_X,int drift (open)
@@ -43,7 +43,7 @@ and its fix. Open entries say so.
    bench). The translinear loop's quiescent current rises faster than the
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
-   It is 16.3 % at tt and 23.6 % at fast_hot. A flat, vdd-referenced share
+   It is 16.5 % at tt and 23.8 % at fast_hot. A flat, vdd-referenced share
    of the Y current on top of M2 and M4 at L = 2 met the row at every corner
    (3.34 % at worst) but cost 0.45 dB of dynamic range, which is already
    short, so it was not kept (runs/ccii_attempts.md).
@@ -176,7 +176,7 @@ and its fix. Open entries say so.
    50 us. A quarter of the MIM now returns to vdd, so vg ends the supply ramp
    near its final value, and start-up takes 36.0 us at slow_cold and 31.6 us
    at slow_hot (``signoff sim signoff/alembic.toml startup``). With the lift
-   tap of 3.7 it takes 34.6 us at slow_cold and 38.5 us at slow_hot (``make
+   tap of 3.7 it takes 35.5 us at slow_cold and 35.7 us at slow_hot (``make
    results``, extracted run).
 
 3.7 vcm too low at fs and 125 C

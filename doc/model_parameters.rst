@@ -10,47 +10,47 @@
      - slow_hot
      - fast_hot
    * - R_X,int (Ohm)
-     - 2111
-     - 2524
-     - 2003
-     - 1581
+     - 2123
+     - 2532
+     - 2010
+     - 1594
    * - R_min (Ohm)
-     - 4503
-     - 5122
-     - 5405
-     - 4065
+     - 4500
+     - 5109
+     - 5399
+     - 4063
    * - Bit weights 0 to 4 (Ohm)
-     - 186, 401, 833, 1699, 3433
-     - 182, 413, 887, 1841, 3753
-     - 208, 460, 970, 1995, 4046
-     - 169, 363, 753, 1536, 3103
+     - 187, 401, 834, 1700, 3434
+     - 184, 416, 890, 1844, 3757
+     - 209, 461, 971, 1996, 4048
+     - 169, 363, 754, 1537, 3103
    * - Y-to-X gain
-     - 0.9630
-     - 0.9666
-     - 0.9574
-     - 0.9472
+     - 0.9626
+     - 0.9665
+     - 0.9571
+     - 0.9426
    * - a_p
-     - 0.9962
+     - 0.9963
      - 0.9961
-     - 0.9935
-     - 0.9914
+     - 0.9936
+     - 0.9918
    * - a_n
-     - 0.9956
-     - 0.9947
-     - 0.9912
-     - 0.9903
+     - 0.9957
+     - 0.9948
+     - 0.9913
+     - 0.9906
    * - X, Z+ and Z- lags (ns)
-     - 5.5, 21.8, 37.1
-     - 6.1, 23.5, 40.3
-     - 5.6, 23.5, 40.4
-     - 5.2, 20.1, 34.5
+     - 5.5, 21.8, 37.2
+     - 6.1, 23.6, 40.4
+     - 5.6, 23.4, 40.4
+     - 5.3, 20.1, 34.6
    * - Z cubic at 8 uA (%)
-     - -0.092
-     - -0.150
-     - -0.568
-     - -0.171
+     - -0.091
+     - -0.151
+     - -0.541
+     - -0.133
    * - X square and cube terms at 8 uA (% of R_Xdig at code 16)
-     - 1.81, -0.14
-     - 2.40, -0.21
-     - 1.03, 0.07
-     - 2.18, 0.61
+     - 1.87, -0.14
+     - 2.45, -0.20
+     - 1.13, 0.08
+     - 2.81, 0.95

@@ -12,34 +12,34 @@
      - 50 kHz
      - 100 kHz
    * - tt
-     - -83.5
-     - -77.8
-     - -69.9
-     - -63.9
-     - -57.9
-     - -49.9
-     - -44.1
+     - -83.3
+     - -77.5
+     - -69.7
+     - -63.7
+     - -57.6
+     - -49.7
+     - -43.9
    * - slow_cold
-     - -79.3
-     - -73.4
-     - -65.5
-     - -59.5
-     - -53.5
-     - -45.6
-     - -40.3
-   * - slow_hot
-     - -84.8
-     - -79.3
-     - -71.4
+     - -79.1
+     - -73.3
      - -65.4
-     - -59.4
-     - -51.5
-     - -46.7
+     - -59.3
+     - -53.3
+     - -45.4
+     - -40.2
+   * - slow_hot
+     - -84.1
+     - -78.7
+     - -70.9
+     - -64.9
+     - -58.9
+     - -50.9
+     - -46.1
    * - fast_hot
-     - -82.1
-     - -77.3
-     - -69.8
-     - -63.8
-     - -57.8
-     - -49.8
-     - -43.8
+     - -80.4
+     - -75.2
+     - -67.6
+     - -61.6
+     - -55.6
+     - -47.6
+     - -41.6

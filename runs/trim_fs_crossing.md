@@ -37,7 +37,7 @@ At that corner the buffer as it was gave 605 Ohm at 100 kHz (238 Ohm at 27 C): v
 | 1: folded follower | 0.540 V | 15.9 Ohm | 400.4 / 334.2 | 0.84 % | 16.5 % | not run |
 | 2: lift tap half a unit up | 0.626 V | 424 Ohm | 391.7 / 366.7 | 2.07 % | 8.34 % | 56.47 dB |
 | 3: folded follower and the half-unit tap | 0.579 V | 15.9 Ohm | 404.1 / 375.1 | 1.02 % | 7.25 % | 56.32 dB |
-| 4: lift tap a quarter unit up (kept) | 0.614 V | 508 Ohm | 390.0 / 362.4 | 2.49 % | 9.40 % | sign-off run below |
+| 4: lift tap a quarter unit up (kept) | 0.614 V | 508 Ohm | 390.0 / 362.4 | 2.49 % | 9.40 % | 56.46 dB (`make results`) |
 
 Attempt 1. The cascode was removed and the eighteen follower fingers drain into a fold node, which four nfet_01v8_lvt fingers (w = 2, gate on vbn) carry to driven; the five sinks moved to the fold node with a sixth at half width, the drivep source and the floating pair were doubled so that the fold runs at 5 uA, and the reference followers drain into a copy of the fold (one finger over a sink of one and an eighth units). With the first cut's compensation (the 22 um MIM, l = 5 in its leg, the 2 kOhm snubber) its margin is 59.9 to 71.0 degrees at the four sign-off corners, 7.6 Ohm to 19.7 Ohm at 100 kHz and 69 Ohm to 100 Ohm at 1 MHz; with the present smaller leg the margin fell to 40 to 52 degrees. Feeding the fold into drivep instead, as runs/vcm_impedance.md did, gave no better margin. The trim now lands within 0.84 % at 27 C, so the buffer's share of the error at 27 C is gone, but the saturated follower has the smaller V_SG and vcm fell 62 mV. At 125 C the corner fell to 334.2 kHz: M4 has about 0.07 V of V_SD left, and R_X rises.
 
@@ -47,7 +47,7 @@ Attempt 3. Attempt 1's buffer with attempt 2's tap gives the smallest drift, 7.2
 
 Attempt 2 was kept at first, and the clean-clone CI on it failed: the conveyor's own sign-off (`signoff run signoff/ccii.toml`), whose block bench takes vcm from this cell, gave R_X,int 1593.4 Ohm at fast_hot against the row's 1600 Ohm (`rx_internal`, met before at 1618.0 Ohm). The higher vcm gives M4 more V_SD, and its DIBL lowers R_X,int by about 0.65 Ohm a mV. The two rows pull vcm apart: the fs crossing at 1.71 V wants it higher, the fast_hot corner at 1.89 V lower.
 
-Attempt 4. The lift tap at six and a quarter units (the tenth unit split 3:1) raises vcm by 8 mV at slow_cold, 13 mV at tt, 19 mV at fast_hot and 12 mV at fs and 125 C. The block bench gives R_X,int 1605.1 Ohm at fast_hot (`signoff sim signoff/ccii.toml ccii_block --corner fast_hot`; 1618.0 Ohm at six units, 1593.4 Ohm at six and a half), and the trim at the fs crossing 2.49 % and 9.40 %. Both rows are met, each with a thin margin. The buffer at fast_hot gives 62.0 Ohm at 100 kHz and 64.7 Ohm at 1 MHz (vcm_loop, 73.0 degrees).
+Attempt 4. The lift tap at six and a quarter units (the tenth unit split 3:1) raises vcm by 8 mV at slow_cold, 13 mV at tt, 19 mV at fast_hot and 12 mV at fs and 125 C. The block bench gives R_X,int 1605.1 Ohm at fast_hot (`signoff sim signoff/ccii.toml ccii_block --corner fast_hot`; 1618.0 Ohm at six units, 1593.4 Ohm at six and a half), and the trim at the fs crossing 2.49 % and 9.40 %. Both rows are met, each with a thin margin. The buffer at fast_hot gives 62.0 Ohm at 100 kHz and 64.7 Ohm at 1 MHz (vcm_loop, 73.0 degrees). `make results` on it (extracted view) gives 56.46 dB of dynamic range at fast_hot and code 0, THD -51.55 dBc at worst (slow_cold, code 31), tracking 5.4 % to 11.0 % and R_X,int drift 15.5 % to 23.8 %, all pending rows as before, with figures between those of six and six and a half units.
 
 ## Result
 

@@ -15,19 +15,19 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2111 | 2524 | 2003 | 1581 |
-| Bank bits' sum (Ohm) | 6552 | 7077 | 7680 | 5924 |
-| Y-to-X gain | 0.9630 | 0.9666 | 0.9574 | 0.9472 |
-| Z+ gain | 0.9962 | 0.9961 | 0.9935 | 0.9914 |
-| Z- gain | 0.9956 | 0.9947 | 0.9912 | 0.9903 |
-| X lag (ns) | 5.51 | 6.12 | 5.62 | 5.20 |
-| Z+ lag (ns) | 21.78 | 23.54 | 23.45 | 20.13 |
-| Z- lag (ns) | 37.12 | 40.33 | 40.44 | 34.52 |
-| Cubic at 8 uA (%) | -0.092 | -0.150 | -0.568 | -0.171 |
-| TIA pole (MHz) | 2.212 | 1.799 | 1.763 | 2.697 |
-| TIA pair, natural frequency (MHz) | 3.667 | 3.257 | 3.511 | 4.072 |
-| TIA pair, Q | 0.612 | 0.562 | 0.510 | 0.671 |
-| Model against transistors, corner at code 16 (%) | 0.20 | 0.18 | 0.03 | 0.47 |
+| R_X,int (Ohm) | 2123 | 2532 | 2010 | 1594 |
+| Bank bits' sum (Ohm) | 6557 | 7091 | 7686 | 5927 |
+| Y-to-X gain | 0.9626 | 0.9665 | 0.9571 | 0.9426 |
+| Z+ gain | 0.9963 | 0.9961 | 0.9936 | 0.9918 |
+| Z- gain | 0.9957 | 0.9948 | 0.9913 | 0.9906 |
+| X lag (ns) | 5.53 | 6.12 | 5.63 | 5.32 |
+| Z+ lag (ns) | 21.83 | 23.57 | 23.43 | 20.13 |
+| Z- lag (ns) | 37.21 | 40.38 | 40.44 | 34.61 |
+| Cubic at 8 uA (%) | -0.091 | -0.151 | -0.541 | -0.133 |
+| TIA pole (MHz) | 2.212 | 1.799 | 1.762 | 2.695 |
+| TIA pair, natural frequency (MHz) | 3.663 | 3.254 | 3.504 | 4.060 |
+| TIA pair, Q | 0.613 | 0.563 | 0.511 | 0.672 |
+| Model against transistors, corner at code 16 (%) | 0.19 | 0.18 | 0.05 | 0.58 |
 
 ## 1. Yield
 
@@ -35,12 +35,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.73 | 0.89 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.42 | 1.33 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.59 | 1.46 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.44 | 0.96 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.64 | 0.89 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.35 | 1.34 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.60 | 1.45 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.26 | 1.08 |
 
-The parts took 3.1 min on one core.
+The parts took 4.5 min on one core.
 
 ## 2. Misses and rejections
 
