@@ -287,7 +287,7 @@ the other cells' schematics, unless a row says otherwise.
      - The model's lags are internal nodes with ddt, fitted to the phase of
        the X, Z+ and Z- transfers at 400 kHz with their real loads at codes
        0, 16 and 31.
-     - ``model_agreement`` (0.01 % to 1.19 % over the corners and codes in
+     - ``model_agreement`` (0.01 % to 1.29 % over the corners and codes in
        the sign-off run), and row ``model_bit4_weight`` of the project's own,
        at which the planted fault of a bank segment one unit short is aimed
        (2.02 healthy, 1.51 with the fault, at tt).

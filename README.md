@@ -39,7 +39,7 @@ The table gives the channel's figures at the four sign-off corners in three view
 | R_X,int spread from -40 C to 125 C (%) | 16.5 | 16.5 |  | 15.5 | 15.5 |  | 16.8 | 16.8 |  | 23.8 | 23.8 |  | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
-Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.01 % to 1.19 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.37 % to 1.91 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.38 % to 1.07 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies within 0.32 % of the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 396.1 kHz to 403.8 kHz. With those codes held, the corner stays within 4.7 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners with the 8 samples; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 2.49 % and the drift at most 9.4 %, both at fs and 1.71 V, where the trimmed corner falls from 390.0 kHz at 27 C to 362.4 kHz at 125 C. With the mid-rail buffer's lift tap a quarter unit lower that drift was 10.7 %; the three attempts on it are in `runs/trim_fs_crossing.md`. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.21 % (`make constants`, `runs/trim_constants.md`).
+Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.01 % to 1.29 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.37 % to 1.91 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.38 % to 1.07 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies within 0.32 % of the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 396.1 kHz to 403.8 kHz. With those codes held, the corner stays within 4.7 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners with the 8 samples; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 2.49 % and the drift at most 9.4 %, both at fs and 1.71 V, where the trimmed corner falls from 390.0 kHz at 27 C to 362.4 kHz at 125 C. With the mid-rail buffer's lift tap a quarter unit lower that drift was 10.7 %; the four attempts on it are in `runs/trim_fs_crossing.md`. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.21 % (`make constants`, `runs/trim_constants.md`).
 
 What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.28 % against 2.35 % at tt, 4.86 % against 4.07 % at slow_cold), the corner at the nominal code moves from 395.7 kHz to 397.1 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.05 % to 0.46 % of the extracted channel's over the corners. Its THD at 8 uA and 20 kHz is given at the worst code. It is 1.0 dB lower than the extracted channel's at tt, 1.7 dB lower at slow_cold, 2.8 dB lower at fast_hot and 6.6 dB lower at slow_hot, so the model gives the X path's bend with its current but not all of the transistors' distortion at the hot corners (section 6.2 of the datasheet).
 
@@ -65,7 +65,7 @@ The project needs the sign-off command `signoff`, installed on the build machine
 | `make channel` | the whole channel at tt: -3 dB corner and transimpedance at the nominal code |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
 | `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
-| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (22 min to 33 min over three runs on a clean clone with 8 cores, the longest with other simulations on the machine) |
+| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (20 min to 33 min over six runs on a clean clone with 8 cores, the longest with other simulations on the machine) |
 | `make crossings` | outside CI: the shortest benches at the corners that the ranges allow beyond the sign-off corners, recorded in `runs/crossings.md` |
 | `make reach` | outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source at both passive extremes, recorded in `runs/bank_reach.md` |
 | `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
