@@ -10,11 +10,11 @@
 * The ccii's M1 and M2 fingers at its own 2.5 uA, under vdd, then sixteen
 * equal units to vss. The lift tap sits six and a quarter units above vss,
 * so vref lands below the diodes' centre by the extra V_SD that the Y
-* branch's PMOS source needs over its NMOS sink. At six units vcm sat too
-* low at fs, 1.71 V and 125 C: the follower and its cascode had 0.17 V
-* between them and the conveyors' M4 ran short of V_SD. At six and a half
-* the higher vcm gave M4 so much V_SD at fast_hot that R_X,int fell below
-* the bank's span. The tap three units above vss biases the cascodes.
+* branch's PMOS source needs over its NMOS sink. Six units left the
+* follower, its cascode and the conveyors' M4 short of V_SD at fs, 1.71 V
+* and 125 C; six and a half gave M4 enough V_SD at fast_hot that R_X,int
+* fell below the 1600 Ohm the bank's range absorbs. The tap three units
+* above vss biases the cascodes.
 xm1a   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1c   vdd   vdd   yrep  yrep  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
