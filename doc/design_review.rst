@@ -305,4 +305,7 @@ the other cells' schematics, unless a row says otherwise.
        took 1 min 30 s on one core (67 s of readings, 18 s of corners) on
        the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 22 min to 33 min over three runs on a clean clone with 8 cores, the longest with other simulations on the machine.
+       the four faults, took 25 min 50 s on a clean clone with 8 cores and
+       nothing else running, on the final lift tap of the mid-rail buffer;
+       earlier runs took 20 min to 33 min, the longest with other
+       simulations on the machine.
