@@ -59,7 +59,8 @@ are 1.8 V CMOS levels from the control register.
      - vref - 50 kOhm x Iout into the ADC, 5 pF load
    * - vrefo
      - output
-     - vref through a unity-gain follower, the level vout idles at
+     - vref through a unity-gain follower, the level vout idles at, into
+       the ADC's 5 pF load. The follower is not stable with the pin unloaded.
    * - ibias
      - input
      - 10 uA at 27 C, proportional to absolute temperature

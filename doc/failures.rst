@@ -196,6 +196,15 @@ and its fix. Open entries say so.
    fs crossing 9.4 % (``make trim-crossings``; the attempts are recorded
    with the fs crossing's runs in runs/).
 
+3.8 vrefo's load missing from the pin table
+   The follower, with the isolation resistor of 3.5, is stable only with a
+   load on vrefo. With the top level's wiring alone on the pin, a 2 uA,
+   20 ns current kick into vrefo at slow_hot and code 13 left a sustained
+   oscillation, and the other corners rang and decayed. With the ADC's 5 pF,
+   the load of the ``follower_loop`` bench, the kick dies away at every
+   corner. The datasheet's pin table gave vout its load but not vrefo, and
+   now gives both.
+
 4. Channel
 ==========
 
