@@ -8,9 +8,9 @@
 * ------------------------------------------------------------------------------
 * Y branch
 * ------------------------------------------------------------------------------
-* 2.5 uA through M1 and M2: a quarter of the X branch's current, so both
+* 2.3 uA through M1 and M2: a quarter of the X branch's current, so both
 * diodes run a low V_GS and the Y window holds +/-126 mV at slow_cold.
-xmsrcy     gate_n       vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=12   l=6    ad=3.48   as=3.48   pd=24.58  ps=24.58   $ half unit
+xmsrcy     gate_n       vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=11.1 l=6    ad=3.219  as=3.219  pd=22.78  ps=22.78
 xm1_1      gate_n       gate_n       y            y     sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm1_2      gate_n       gate_n       y            y     sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm1_3      gate_n       gate_n       y            y     sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
@@ -23,12 +23,12 @@ xm2_5      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_
 xm2_6      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm2_7      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm2_8      gate_p       gate_p       y            y     sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xmsnky     gate_p       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=12.5 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ half unit
+xmsnky     gate_p       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=5.55 l=12.5 ad=1.609  as=1.609  pd=11.68  ps=11.68
 
 * ------------------------------------------------------------------------------
 * X branch
 * ------------------------------------------------------------------------------
-* Four times the Y fingers, 10 uA in weak inversion: R_X,int about 2 kOhm
+* Four times the Y fingers, 9.3 uA in weak inversion: R_X,int about 2 kOhm
 xm3_1      top_in       gate_n       xi           xi    sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm3_2      top_in       gate_n       xi           xi    sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm3_3      top_in       gate_n       xi           xi    sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
@@ -101,9 +101,11 @@ xmtopfs    top_tail     vbn          vss          vss   sky130_fd_pr__nfet_01v8 
 
 * bottom_in sits at 4/15 of vdd, one V_GS step below vbnc_lift. The
 * window falls with heat, so an I x R lift on the PTAT current left M4
-* 60 mV at ss and 125 C. The supply share holds 0.46 V to 0.53 V at every
-* corner and rises with the window at 1.89 V. xmliftk returns the diode's
-* current, so the tap carries no I x R of its own.
+* 60 mV at ss and 125 C. The supply share holds 0.42 V to 0.47 V at every
+* corner and rises with the window at 1.89 V. The long follower runs at
+* three times the lift diode's density, so its step grows with heat,
+* where M4 needs the room at the foot of the X swing. xmliftk returns the
+* diode's current, so the tap carries no I x R of its own.
 xmlifts    vbnc_lift    vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=24   l=6    ad=6.96   as=6.96   pd=48.58  ps=48.58
 xmliftd    vbnc_lift    vbnc_lift    lift_r       vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmliftk    lift_r       vbn          vss          vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -136,7 +138,7 @@ xmbot3     bottom_in    bottom_gate  bot3_source  vss   sky130_fd_pr__nfet_01v8 
 xrbot3     bot3_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
 xmbot4     bottom_in    bottom_gate  bot4_source  vss   sky130_fd_pr__nfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
 xrbot4     bot4_source  vss          vss          sky130_fd_pr__res_high_po w=0.5 l=45.1
-xmbotf     bottom_gate  vbnc_lift    bottom_in    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmbotf     bottom_gate  vbnc_lift    bottom_in    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=3    ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmbotfc    bottom_gate  vbpc         bottom_tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmbotfs    bottom_tail  vbp          vdd          vdd   sky130_fd_pr__pfet_01v8      w=6    l=6    ad=1.74   as=1.74   pd=12.58  ps=12.58
 

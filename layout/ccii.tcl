@@ -254,10 +254,10 @@ strap [expr {$y_top + 3.0}] zn_top  $p2_xs $p2_nets {28.5}
 # the bar's y; the fingers' x go into the array named by store.
 proc cascode_row {model width y_row pitch link store rows} {
     upvar $store placed
-    foreach {name centre count nets s_reach d_reach} $rows {
-        set xs [fingers $model $centre $y_row $width 0.5 $count]
+    foreach {name centre count length nets s_reach d_reach} $rows {
+        set xs [fingers $model $centre $y_row $width $length $count]
         set placed($name) $xs
-        set bar_y [gate_bar $model $y_row $width 0.5 $xs 0 [expr {$count - 1}] top]
+        set bar_y [gate_bar $model $y_row $width $length $xs 0 [expr {$count - 1}] top]
         strap [expr {$y_row - $pitch}] [lindex $nets 0] $xs $nets $s_reach
         strap [expr {$y_row + $pitch}] [lindex $nets 1] $xs $nets $d_reach
     }
@@ -278,14 +278,15 @@ proc cascode_row {model width y_row pitch link store rows} {
 set s_p [expr {$y_pcascode - 2.0}]
 set d_p [expr {$y_pcascode + 2.0}]
 
-# name centre fingers stripe-nets, then the trunk x of the source and the drain
+# name centre fingers length stripe-nets, then the trunk x of the source and
+# the drain
 set pcascodes {
-    topf     4  1  {top_in top_gate}                           4.0   6.5
-    zppc    12  4  {zp_top zp zp_top zp zp_top}               12.5  11.5
-    trnpc   20  4  {trn_top trn_in trn_top trn_in trn_top}    20.5  19.5
-    znpc    28  4  {zn_top zn zn_top zn zn_top}               28.5  27.5
-    botfc   44  1  {bottom_tail bottom_gate}                48.145  45.0
-    trppc   99  4  {trp_mid trp_in trp_mid trp_in trp_mid}    99.5  98.5
+    topf     4  1  0.5  {top_in top_gate}                           4.0   6.5
+    zppc    12  4  0.5  {zp_top zp zp_top zp zp_top}               12.5  11.5
+    trnpc   20  4  0.5  {trn_top trn_in trn_top trn_in trn_top}    20.5  19.5
+    znpc    28  4  0.5  {zn_top zn zn_top zn zn_top}               28.5  27.5
+    botfc   44  1  0.5  {bottom_tail bottom_gate}                48.145  45.0
+    trppc   99  4  0.5  {trp_mid trp_in trp_mid trp_in trp_mid}    99.5  98.5
 }
 # one bar for every vbpc_lift gate from topf to znpc, linked to trppc
 set pbar_y [cascode_row $PLVT 8 $y_pcascode 2.0 0.65 pcasc $pcascodes]
@@ -393,12 +394,12 @@ set s_n [expr {$y_ncascode - 0.5}]
 set d_n [expr {$y_ncascode + 0.5}]
 
 set ncascodes {
-    botf    4  1  {bottom_in bottom_gate}                              5.0   8.5
-    zpnc   12  4  {zp_bottom zp zp_bottom zp zp_bottom}               12.5  11.5
-    trnnc  20  4  {trn_mid trn_in trn_mid trn_in trn_mid}             20.5  19.5
-    znnc   28  4  {zn_bottom zn zn_bottom zn zn_bottom}               28.5  27.5
-    topfc  44  1  {top_tail top_gate}                               51.145  43.0
-    trpnc  99  4  {trp_bottom trp_in trp_bottom trp_in trp_bottom}    99.5  98.5
+    botf    4  1  3    {bottom_in bottom_gate}                              5.0   8.5
+    zpnc   12  4  0.5  {zp_bottom zp zp_bottom zp zp_bottom}               12.5  11.5
+    trnnc  20  4  0.5  {trn_mid trn_in trn_mid trn_in trn_mid}             20.5  19.5
+    znnc   28  4  0.5  {zn_bottom zn zn_bottom zn zn_bottom}               28.5  27.5
+    topfc  44  1  0.5  {top_tail top_gate}                               51.145  43.0
+    trpnc  99  4  0.5  {trp_bottom trp_in trp_bottom trp_in trp_bottom}    99.5  98.5
 }
 set nbar_y [cascode_row $NLVT 2 $y_ncascode 0.5 0.6 ncasc $ncascodes]
 set link_n [expr {$nbar_y + 0.6}]
@@ -529,7 +530,7 @@ set d_pb [expr {$y_pbias + 2.0}]
 set vbp_y [expr {$y_pbias + 13.1}]
 
 # botfs, srcy, lifts
-foreach {centre w drain} {45.0 6 48.145  57.58 12 60.725  70.16 24 73.305} {
+foreach {centre w drain} {45.0 6 48.145  57.58 11.1 60.725  70.16 24 73.305} {
     set xs [fingers $PFET $centre $y_pbias $w 6 1]
     set bar_y [gate_bar $PFET $y_pbias $w 6 $xs 0 0 top]
     via1 $centre $bar_y
@@ -567,8 +568,8 @@ foreach {centre w drain source} {48.0 1.5 51.145 44.855  79.45 6 76.305 82.595  
 rect metal2 47.8 [expr {$vbn_y - 0.2}] 99.555 [expr {$vbn_y + 0.2}]
 
 # snky at twice the unit's length, drain on the left under the gate_p trunk
-set snky_xs [fingers $NFET 63.0 $y_nbias 6 12.5 1]
-set bar_y [gate_bar $NFET $y_nbias 6 12.5 $snky_xs 0 0 top]
+set snky_xs [fingers $NFET 63.0 $y_nbias 5.55 12.5 1]
+set bar_y [gate_bar $NFET $y_nbias 5.55 12.5 $snky_xs 0 0 top]
 via1 63.0 $bar_y
 rect metal2 62.85 [expr {$bar_y - 0.18}] 63.15 $vbn_y
 stack 56.605 $y_nbias

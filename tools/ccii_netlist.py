@@ -30,7 +30,9 @@ LIFT_UNIT = 40                # res_high_po length of each vdd divider unit unde
 LIFT_UNITS = (11, 4)          # divider units above and below the tap
 PLIFT_LENGTH = 112.2          # res_high_po over the local PMOS cascode bias, 0 for vbpc
 FOLLOWER_UNITS = 0.25         # each sensor follower's bias in units of 5 uA
-Y_SINK = (6, 12.5)            # half unit on vbn, wide so that its narrow-channel loss stays small
+Y_SOURCE = (11.1, 6)          # 0.925 of a half unit on vbp, for R_X,int's floor at fast_hot
+Y_SINK = (5.55, 12.5)         # the same on vbn, wide so that its narrow-channel loss stays small
+BOTTOM_FOLLOWER = (2, 3)      # long, so that bottom_in sits a density step below vbnc_lift
 
 
 def device(name, drain, gate, source, body, model, width, length):
@@ -69,15 +71,15 @@ def netlist():
     add(".subckt ccii vdd vss y xi zp zn vbn vbp vbnc vbpc")
 
     title("Y branch")
-    add("* 2.5 uA through M1 and M2: a quarter of the X branch's current, so both")
+    add("* 2.3 uA through M1 and M2: a quarter of the X branch's current, so both")
     add("* diodes run a low V_GS and the Y window holds +/-126 mV at slow_cold.")
-    add(device("xmsrcy", "gate_n", "vbp", "vdd", "vdd", PFET, 12, 6) + "   $ half unit")
+    add(device("xmsrcy", "gate_n", "vbp", "vdd", "vdd", PFET, *Y_SOURCE))
     fingers(lines, "xm1_", M1_FINGERS, "gate_n", "gate_n", "y", "y", NLVT, *Y_FINGER)
     fingers(lines, "xm2_", M2_FINGERS, "gate_p", "gate_p", "y", "y", PLVT, *Y_FINGER)
-    add(device("xmsnky", "gate_p", "vbn", "vss", "vss", NFET, *Y_SINK) + "   $ half unit")
+    add(device("xmsnky", "gate_p", "vbn", "vss", "vss", NFET, *Y_SINK))
 
     title("X branch")
-    add("* Four times the Y fingers, 10 uA in weak inversion: R_X,int about 2 kOhm")
+    add("* Four times the Y fingers, 9.3 uA in weak inversion: R_X,int about 2 kOhm")
     fingers(lines, "xm3_", M3_FINGERS, "top_in", "gate_n", "xi", "xi", NLVT, *Y_FINGER)
     fingers(lines, "xm4_", M4_FINGERS, "bottom_in", "gate_p", "xi", "xi", PLVT, *Y_FINGER)
 
@@ -103,9 +105,11 @@ def netlist():
     add("")
     add("* bottom_in sits at 4/15 of vdd, one V_GS step below vbnc_lift. The")
     add("* window falls with heat, so an I x R lift on the PTAT current left M4")
-    add("* 60 mV at ss and 125 C. The supply share holds 0.46 V to 0.53 V at every")
-    add("* corner and rises with the window at 1.89 V. xmliftk returns the diode's")
-    add("* current, so the tap carries no I x R of its own.")
+    add("* 60 mV at ss and 125 C. The supply share holds 0.42 V to 0.47 V at every")
+    add("* corner and rises with the window at 1.89 V. The long follower runs at")
+    add("* three times the lift diode's density, so its step grows with heat,")
+    add("* where M4 needs the room at the foot of the X swing. xmliftk returns the")
+    add("* diode's current, so the tap carries no I x R of its own.")
     add(device("xmlifts", "vbnc_lift", "vbp", "vdd", "vdd", PFET, 24, 6))
     add(device("xmliftd", "vbnc_lift", "vbnc_lift", "lift_r", "vss", NLVT, 4, 0.5))
     add(device("xmliftk", "lift_r", "vbn", "vss", "vss", NFET, 6, 6))
@@ -127,7 +131,7 @@ def netlist():
     model, width, length, count = BOTTOM
     for index in range(1, count + 1):
         mirror_finger(lines, f"xmbot{index}", "bottom_in", "bottom_gate", "vss", model, width, length, BOTTOM_DEGENERATION)
-    add(device("xmbotf", "bottom_gate", "vbnc_lift", "bottom_in", "vss", NLVT, *N_CASCODE))
+    add(device("xmbotf", "bottom_gate", "vbnc_lift", "bottom_in", "vss", NLVT, *BOTTOM_FOLLOWER))
     add(device("xmbotfc", "bottom_gate", "vbpc", "bottom_tail", "vdd", PLVT, *P_CASCODE))
     add(device("xmbotfs", "bottom_tail", "vbp", "vdd", "vdd", PFET, 24 * FOLLOWER_UNITS, 6))
 
