@@ -54,9 +54,9 @@ MIM_B_FARAD          = 55.5e-12
 BANK_SPAN_OHM        = 6850.0
 X_SIDE_FARAD         = 1.2e-12
 NODE_B_DEVICE_FARAD  = 1.4e-12
-LAG_X_SECOND         = 5.53e-9
-LAG_ZP_SECOND        = 21.8e-9
-LAG_ZN_SECOND        = 37.2e-9
+LAG_X_SECOND         = 6.11e-9
+LAG_ZP_SECOND        = 22.4e-9
+LAG_ZN_SECOND        = 38.1e-9
 TIA_NATURAL_HZ       = 3.66e6
 TIA_Q                = 0.613
 

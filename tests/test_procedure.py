@@ -79,9 +79,9 @@ def test_cases_are_the_generators_output():
 
 def test_typical_part_known_answer():
     result = procedure.trim(str(TYPICAL))
-    assert (result.code1, result.code2) == (13, 12)
-    assert result.corner_hz == pytest.approx(402.67e3, abs=20)
-    assert result.quality == pytest.approx(0.7078, abs=2e-4)
+    assert (result.code1, result.code2) == (14, 13)
+    assert result.corner_hz == pytest.approx(397.20e3, abs=20)
+    assert result.quality == pytest.approx(0.7106, abs=2e-4)
 
     # The part's own model, searched over every pair, agrees
     code1, code2, corner = synthetic_part.best_codes(SyntheticPart())
@@ -304,9 +304,9 @@ def test_command_prints_codes_and_leaves_input(tmp_path):
     run = run_procedure(TYPICAL)
     assert run.returncode == 0, run.stderr
     values = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert (values["code1"], values["code2"]) == ("13", "12")
-    assert math.isclose(float(values["f3db_khz"]), 402.67, abs_tol=0.02)
-    assert math.isclose(float(values["q"]), 0.708, abs_tol=2e-3)
+    assert (values["code1"], values["code2"]) == ("14", "13")
+    assert math.isclose(float(values["f3db_khz"]), 397.20, abs_tol=0.02)
+    assert math.isclose(float(values["q"]), 0.711, abs_tol=2e-3)
     assert hashlib.sha256(TYPICAL.read_bytes()).hexdigest() == before
 
 
