@@ -195,7 +195,7 @@ every DC reading is the difference of two forced currents, so offsets cancel.
 Node B is held at vcm by a small gate in tsel 3, and in tsel 4 return 1
 stays closed while return 2 opens, so the node that is not being timed keeps
 a DC path. A capacitor reading taken after 1 ms in tsel 3 differs from one
-taken at once by 0.07 % at most, and vout settles within 1 mV at most 5.9 us
+taken at once by 0.15 % at most, and vout settles within 1 mV at most 5.6 us
 after test falls from any tsel (``trim_states`` bench at tt, slow_cold and
 fast_hot on the extracted channel).
 
@@ -239,9 +239,9 @@ off both capacitor readings. It then picks code2 for the corner and code1 for
 Q within 3 % of 0.707 and prints both codes with the predicted corner and Q.
 The only constants are the conveyors' lags and the TIA's pole pair, fitted on
 the extracted conveyors at tt; their spread over the process corners at 27 C
-moves the predicted corner by -0.21 % to +0.14 % (tt, ss, ff, sf and fs)
-against the 0.5 % that the error budget gives them, and by -0.13 % to
-+0.20 % with the rho scale and the X side as well (``make constants``).
+moves the predicted corner by -0.17 % to +0.12 % (tt, ss, ff, sf and fs)
+against the 0.5 % that the error budget gives them, and by -0.16 % to
++0.18 % with the rho scale and the X side as well (``make constants``).
 
 .. list-table::
    :header-rows: 1
@@ -250,11 +250,11 @@ against the 0.5 % that the error budget gives them, and by -0.13 % to
    * - Constant
      - Value
    * - X lag
-     - 5.53 ns
+     - 6.11 ns
    * - Z+ lag
-     - 21.8 ns
+     - 22.4 ns
    * - Z- lag
-     - 37.2 ns
+     - 38.1 ns
    * - TIA pole pair, natural frequency
      - 3.66 MHz
    * - TIA pole pair, Q
@@ -287,24 +287,24 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - Drift, -40 C to 125 C (%)
    * - tt
      - 17, 12
-     - 10, 13
-     - 0.84 to 1.26
-     - 3.37 to 4.12
+     - 9, 13
+     - 0.77 to 1.19
+     - 2.87 to 3.12
    * - slow_cold process, passives high
-     - 8, 3
+     - 7, 2
      - 2, 3
-     - 0.42 to 1.91
-     - 3.37 to 4.46
+     - 0.87 to 1.72
+     - 2.52 to 3.21
    * - fast_hot process, passives low
      - 31, 27
      - 20, 27
-     - 0.37 to 0.87
-     - 3.76 to 4.70
+     - 0.38 to 0.85
+     - 2.31 to 2.42
    * - tt, 8 mismatch samples
      - 17 to 18, 12 to 13
-     - 9 to 10, 12 to 13
-     - 0.38 to 1.07
-     - 2.51 to 4.12
+     - 8 to 9, 12 to 13
+     - 0.40 to 0.97
+     - 1.90 to 3.20
    * - sf, fs, ff at 1.71 V
      -
      -
@@ -357,8 +357,8 @@ shown below (``make plots``, extracted).
 
 .. image:: response.png
 
-The corner follows the code of both banks from 557.0 kHz at code 0 to
-283.7 kHz at code 31 at tt, and code 13 gives 397.0 kHz.
+The corner follows the code of both banks from 554.4 kHz at code 0 to
+283.1 kHz at code 31 at tt, and code 13 gives 395.7 kHz.
 
 .. image:: corner_vs_code.png
 
@@ -377,8 +377,8 @@ changes its resistance with the X current. It rises with frequency, because
 the filter's loop holds the integrators' currents less tightly towards the
 corner. The spectrum and the THD against amplitude below are taken on the
 model channel at tt (``make model-thd``). At 8 uA and 20 kHz the model
-channel is 1.0 dB lower than the extracted channel at tt, 1.7 dB lower at
-slow_cold, 2.8 dB lower at fast_hot and 6.6 dB lower at slow_hot, at the
+channel is 1.0 dB lower than the extracted channel at tt, 1.5 dB lower at
+slow_cold, 3.0 dB lower at fast_hot and 5.2 dB lower at slow_hot, at the
 worst of codes 0, 16 and 31 (``make results``).
 
 .. image:: thd_spectrum.png
@@ -388,9 +388,9 @@ worst of codes 0, 16 and 31 (``make results``).
 THD at 8 uA peak against the input frequency is given below for code 16 on
 the model channel (``make model-thd``). The specification's limit of
 -46 dBc applies at 20 kHz only. At 100 kHz the extracted channel gives
--44.3 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
+-44.2 dBc at tt and code 16 (the ``thd`` bench's deck at tt and code 16,
 run by hand with the tone at 100 kHz, a 30 us transient and a 2 ns step),
-against -43.9 dBc on the model.
+against -43.8 dBc on the model.
 
 .. include:: thd_frequency.rst
 
@@ -412,9 +412,9 @@ results``, model run).
 .. include:: model_parameters.rst
 
 The model channel's corner at code 13 agrees with the transistor channel's
-within 0.05 % to 0.46 % over the corners, against the 3 % of row
+within 0.09 % to 0.28 % over the corners, against the 3 % of row
 ``model_agreement``. Over all 32 x 32 code pairs at tt the model channel's
-corner runs from 263.3 kHz to 553.9 kHz and its Q from 0.52 to 1.05
+corner runs from 263.2 kHz to 550.2 kHz and its Q from 0.52 to 1.05
 (``make model-grid``).
 
 7. Layout

@@ -52,7 +52,7 @@ in the pending list of the sign-off configuration.
        and M4, vcm from a replica of the Y window's centre.
      - ``thd`` row at slow_cold and code 31 (met). The ``ccii`` bench's
        Y-to-X tracking at +/-126 mV with code 31 (row ``ccii_tracking``) is
-       pending: 5.4 % to 11.0 % against 1 % (``make results``, extracted),
+       pending: 4.9 % to 6.8 % against 1 % (``make results``, extracted),
        2.10 % at best in three recorded attempts (runs/ccii_attempts.md).
    * - 4
      - The corner depends on damping that no reading measured (-2.3 % at tt,
@@ -61,8 +61,8 @@ in the pending list of the sign-off configuration.
      - Third DC reading rhoBB. The procedure gets only readings and fixed
        constants. Source impedance at least 10 MOhm.
      - Procedure test with a known answer (``tests/test_procedure.py``).
-       ``trim_error`` (1.91 % worst, slow_cold at 1.71 V) and
-       ``trim_error_mismatch`` (0.38 % to 1.07 % over 8 samples at tt), both
+       ``trim_error`` (1.72 % worst, slow_cold at 1.71 V) and
+       ``trim_error_mismatch`` (0.40 % to 0.97 % over 8 samples at tt), both
        from the trim bench, whose procedure reads rhoBB on the extracted
        channel.
    * - 5
@@ -71,11 +71,11 @@ in the pending list of the sign-off configuration.
      - code2 sets the corner, code1 sets Q within 3 %, step about 205 Ohm.
      - Procedure test over a grid of 27 synthetic parts (corner within
        -0.75 % to +0.77 %). The step is measured by the ``trim_bank`` bench.
-       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.37 % to 1.91 % over
+       ``trim_error`` at 1.71 V, 1.8 V and 1.89 V: 0.38 % to 1.72 % over
        tt, slow_cold and fast_hot. At 1.8 V the simulated corner lies within
-       0.32 % of the procedure's own prediction at every corner and sample,
-       so the error is the step (the prediction itself is 396.1 kHz to
-       403.8 kHz) and the supply (-0.9 % to +0.7 % from 1.8 V to 1.71 V
+       0.46 % of the procedure's own prediction at every corner and sample,
+       so the error is the step (the prediction itself is 396.4 kHz to
+       403.6 kHz) and the supply (-1.0 % to +0.7 % from 1.8 V to 1.71 V
        and 1.89 V).
    * - 6
      - Code 16 is not the nominal code (377 kHz at tt).
@@ -99,7 +99,7 @@ in the pending list of the sign-off configuration.
      - R_X,int about 2 kOhm on the PTAT bias with M3 and M4 in weak
        inversion, 70 uA per conveyor.
      - ``ccii`` bench: R_X,int at -40 C, 27 C and 125 C (row ``rx_drift``,
-       pending at 15.5 % to 23.8 %; met in two of three recorded attempts
+       pending at 16.3 % to 25.0 %; met in two of three recorded attempts
        at a cost to ``dynamic_range``, runs/ccii_attempts.md).
    * - 9
      - The timed charge reads the node's leakage as capacitance (C2 2.5 %
@@ -155,7 +155,7 @@ in the pending list of the sign-off configuration.
        16). The procedure's test of a part whose Q misses by more than 3 %
        at every code1 (``tests/test_procedure.py``), and the trim bench,
        which trims with 0 pF and 5 pF of source and prints the worse
-       (trimmed Q 0.703 to 0.711 at tt, slow_cold and fast_hot).
+       (trimmed Q 0.702 to 0.711 at tt, slow_cold and fast_hot).
 
 3. Review of the first cut
 ==========================
@@ -184,8 +184,8 @@ the other cells' schematics, unless a row says otherwise.
        4/15 of a vdd divider instead of I x R of poly on the PTAT current. A
        quarter of the buffer's reference filter MIM returns to vdd, so vg
        ends the supply ramp near its final value.
-     - ``thd`` at slow_hot: -51.8 dBc at code 31. ``startup``: 35.7 us at
-       slow_hot, the worst corner, and 35.5 us at slow_cold (``make
+     - ``thd`` at slow_hot: -55.5 dBc at code 31. ``startup``: 35.6 us at
+       slow_hot, the worst corner, and 35.4 us at slow_cold (``make
        results``, extracted run).
    * - 16
      - Bank 1 could not reach Q = 0.707 with no source capacitance. Measured
@@ -206,9 +206,9 @@ the other cells' schematics, unless a row says otherwise.
      - serious
      - Third attempt from a ranked ``.noise`` summary in two bands: 10 pF on
        the buffer's cascode tap and twice the vbn decoupling.
-     - ``dynamic_range`` stays *pending* at 56.46 dB (``make results``,
+     - ``dynamic_range`` stays *pending* at 56.44 dB (``make results``,
        extracted), with the three attempts and the analysis in
-       runs/dynamic_range.md. THD holds at every corner (-51.55 dBc worst,
+       runs/dynamic_range.md. THD holds at every corner (-51.1 dBc worst,
        at slow_cold).
    * - 18
      - The sensors' flipped-follower loops and the buffer's class-AB loop had
@@ -218,8 +218,9 @@ the other cells' schematics, unless a row says otherwise.
        of conveyor 1 with its bank at codes 0 and 31, X returned through the
        real mid-rail buffer, Z+ and Z- into their node capacitors.
      - Row ``z_overshoot`` of the project's own, at most 12 % (a 55-degree
-       loop) at every corner: 4.24 % worst, at slow_cold and code 0. The
-       buffer's own loop keeps ``vcm_loop`` (82.2 degrees worst).
+       loop) at every corner: 5.50 % worst, at slow_cold and code 0. The
+       buffer's own loop keeps ``vcm_loop`` (72.7 degrees worst, at
+       fast_hot; ``make results``, extracted).
    * - 19
      - Drawn resistors at the kit's fixed widths make no noise in ngspice and
        drift less.
@@ -256,7 +257,7 @@ the other cells' schematics, unless a row says otherwise.
      - Procedure tests over the passive spread. The lags and the TIA's pair
        come from the model bench's fit of the extracted conveyors at tt, and
        their spread at 27 C moves the typical part's predicted corner by
-       -0.21 % at ss to +0.14 % at sf against 0.5 % (``make constants``,
+       -0.17 % at ss to +0.12 % at sf against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
        with the passives high and low is among the crossings (0.72 % and
        0.41 %, runs/trim_crossings.md).
@@ -267,9 +268,9 @@ the other cells' schematics, unless a row says otherwise.
        open in tsel 4, each return with its own control.
      - ``test_routing`` over all 16 settings (hold and returns included).
        The ``trim_states`` bench on the extracted channel: C1 read after
-       0 ms and 1 ms in tsel 3 differs by 0.02 % to 0.07 % (row
+       0 ms and 1 ms in tsel 3 differs by 0.06 % to 0.15 % (row
        ``test_hold`` of the project's own, at most 0.25 %), and vout settles
-       within 1 mV at most 5.9 us after test falls from each tsel (row
+       within 1 mV at most 5.6 us after test falls from each tsel (row
        ``test_exit``, at most the start-up limit of 50 us), at tt,
        slow_cold and fast_hot.
    * - 23

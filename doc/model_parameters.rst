@@ -10,47 +10,47 @@
      - slow_hot
      - fast_hot
    * - R_X,int (Ohm)
-     - 2123
-     - 2532
-     - 2010
-     - 1594
+     - 2229
+     - 2693
+     - 2104
+     - 1632
    * - R_min (Ohm)
      - 4500
-     - 5109
+     - 5110
      - 5399
-     - 4063
+     - 4064
    * - Bit weights 0 to 4 (Ohm)
-     - 187, 401, 834, 1700, 3434
+     - 187, 401, 833, 1700, 3434
      - 184, 416, 890, 1844, 3757
-     - 209, 461, 971, 1996, 4048
-     - 169, 363, 754, 1537, 3103
+     - 209, 461, 971, 1996, 4047
+     - 169, 363, 754, 1536, 3102
    * - Y-to-X gain
-     - 0.9626
-     - 0.9665
-     - 0.9571
-     - 0.9426
+     - 0.9640
+     - 0.9672
+     - 0.9595
+     - 0.9542
    * - a_p
-     - 0.9963
-     - 0.9961
-     - 0.9936
-     - 0.9918
+     - 0.9968
+     - 0.9965
+     - 0.9986
+     - 0.9953
    * - a_n
-     - 0.9957
-     - 0.9948
-     - 0.9913
-     - 0.9906
+     - 0.9963
+     - 0.9953
+     - 0.9971
+     - 0.9943
    * - X, Z+ and Z- lags (ns)
-     - 5.5, 21.8, 37.2
-     - 6.1, 23.6, 40.4
-     - 5.6, 23.4, 40.4
-     - 5.3, 20.1, 34.6
+     - 6.1, 22.4, 38.1
+     - 6.6, 24.4, 41.7
+     - 6.3, 24.3, 41.3
+     - 5.8, 20.8, 35.1
    * - Z cubic at 8 uA (%)
-     - -0.091
-     - -0.151
-     - -0.541
-     - -0.133
+     - -0.079
+     - -0.141
+     - -0.300
+     - -0.149
    * - X square and cube terms at 8 uA (% of R_Xdig at code 16)
-     - 1.87, -0.14
-     - 2.45, -0.20
-     - 1.13, 0.08
-     - 2.81, 0.95
+     - 1.86, -0.20
+     - 2.60, -0.30
+     - 0.98, -0.03
+     - 1.44, 0.18

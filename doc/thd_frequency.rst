@@ -12,34 +12,34 @@
      - 50 kHz
      - 100 kHz
    * - tt
-     - -83.3
+     - -83.2
      - -77.5
-     - -69.7
-     - -63.7
+     - -69.6
+     - -63.6
      - -57.6
-     - -49.7
-     - -43.9
+     - -49.6
+     - -43.8
    * - slow_cold
-     - -79.1
-     - -73.3
-     - -65.4
-     - -59.3
-     - -53.3
-     - -45.4
-     - -40.2
+     - -78.5
+     - -72.6
+     - -64.7
+     - -58.7
+     - -52.6
+     - -44.7
+     - -39.5
    * - slow_hot
-     - -84.1
-     - -78.7
-     - -70.9
-     - -64.9
-     - -58.9
-     - -50.9
-     - -46.1
+     - -85.8
+     - -80.6
+     - -72.9
+     - -67.0
+     - -60.9
+     - -53.0
+     - -47.9
    * - fast_hot
-     - -80.4
-     - -75.2
-     - -67.6
-     - -61.6
-     - -55.6
-     - -47.6
-     - -41.6
+     - -83.9
+     - -80.5
+     - -73.7
+     - -67.9
+     - -61.9
+     - -53.9
+     - -47.8

@@ -13,19 +13,19 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2123 | 2532 | 2010 | 1594 |
-| Bank bits' sum (Ohm) | 6557 | 7091 | 7686 | 5927 |
-| Y-to-X gain | 0.9626 | 0.9665 | 0.9571 | 0.9426 |
-| Z+ gain | 0.9963 | 0.9961 | 0.9936 | 0.9918 |
-| Z- gain | 0.9957 | 0.9948 | 0.9913 | 0.9906 |
-| X lag (ns) | 5.53 | 6.12 | 5.63 | 5.32 |
-| Z+ lag (ns) | 21.83 | 23.57 | 23.43 | 20.13 |
-| Z- lag (ns) | 37.21 | 40.38 | 40.44 | 34.61 |
-| Cubic at 8 uA (%) | -0.091 | -0.151 | -0.541 | -0.133 |
+| R_X,int (Ohm) | 2229 | 2693 | 2104 | 1632 |
+| Bank bits' sum (Ohm) | 6555 | 7090 | 7684 | 5924 |
+| Y-to-X gain | 0.9640 | 0.9672 | 0.9595 | 0.9542 |
+| Z+ gain | 0.9968 | 0.9965 | 0.9986 | 0.9953 |
+| Z- gain | 0.9963 | 0.9953 | 0.9971 | 0.9943 |
+| X lag (ns) | 6.11 | 6.62 | 6.27 | 5.83 |
+| Z+ lag (ns) | 22.44 | 24.43 | 24.32 | 20.82 |
+| Z- lag (ns) | 38.08 | 41.69 | 41.27 | 35.13 |
+| Cubic at 8 uA (%) | -0.079 | -0.141 | -0.300 | -0.149 |
 | TIA pole (MHz) | 2.212 | 1.799 | 1.762 | 2.695 |
-| TIA pair, natural frequency (MHz) | 3.663 | 3.254 | 3.504 | 4.060 |
+| TIA pair, natural frequency (MHz) | 3.663 | 3.254 | 3.505 | 4.060 |
 | TIA pair, Q | 0.613 | 0.563 | 0.511 | 0.672 |
-| Model against transistors, corner at code 16 (%) | 0.19 | 0.18 | 0.05 | 0.58 |
+| Model against transistors, corner at code 16 (%) | 0.26 | 0.26 | 0.17 | 0.38 |
 
 ## 1. THD against amplitude
 
@@ -33,18 +33,18 @@ The table below gives THD in dBc at 20 kHz.
 
 | Corner | Code | 1 uA | 2 uA | 4 uA | 8 uA | 12 uA |
 |---|---|---|---|---|---|---|
-| tt | 0 | -75.6 | -69.6 | -63.6 | -57.7 | -54.3 |
-| tt | 16 | -75.6 | -69.6 | -63.6 | -57.6 | -54.3 |
-| tt | 31 | -75.6 | -69.6 | -63.6 | -57.6 | -54.2 |
-| slow_cold | 0 | -71.2 | -65.2 | -59.2 | -53.3 | -50.0 |
-| slow_cold | 16 | -71.2 | -65.2 | -59.2 | -53.3 | -49.9 |
-| slow_cold | 31 | -71.2 | -65.2 | -59.2 | -53.3 | -49.9 |
-| slow_hot | 0 | -77.8 | -71.8 | -65.7 | -59.3 | -54.6 |
-| slow_hot | 16 | -77.8 | -71.7 | -65.5 | -58.9 | -53.8 |
-| slow_hot | 31 | -77.7 | -71.6 | -65.3 | -58.4 | -53.0 |
-| fast_hot | 0 | -73.8 | -67.8 | -61.7 | -55.7 | -52.2 |
-| fast_hot | 16 | -73.8 | -67.8 | -61.7 | -55.6 | -51.9 |
-| fast_hot | 31 | -73.8 | -67.8 | -61.7 | -55.5 | -51.8 |
+| tt | 0 | -75.5 | -69.5 | -63.5 | -57.6 | -54.2 |
+| tt | 16 | -75.5 | -69.5 | -63.5 | -57.6 | -54.2 |
+| tt | 31 | -75.5 | -69.5 | -63.5 | -57.6 | -54.2 |
+| slow_cold | 0 | -70.6 | -64.6 | -58.6 | -52.7 | -49.3 |
+| slow_cold | 16 | -70.6 | -64.6 | -58.6 | -52.6 | -49.2 |
+| slow_cold | 31 | -70.6 | -64.5 | -58.5 | -52.6 | -49.2 |
+| slow_hot | 0 | -79.2 | -73.2 | -67.2 | -61.1 | -56.6 |
+| slow_hot | 16 | -79.2 | -73.2 | -67.1 | -60.9 | -56.3 |
+| slow_hot | 31 | -79.2 | -73.1 | -67.0 | -60.7 | -55.9 |
+| fast_hot | 0 | -80.0 | -74.0 | -68.0 | -62.0 | -58.3 |
+| fast_hot | 16 | -80.0 | -74.0 | -67.9 | -61.9 | -58.2 |
+| fast_hot | 31 | -80.0 | -73.9 | -67.9 | -61.9 | -58.1 |
 
 ## 2. THD against frequency
 
@@ -52,22 +52,22 @@ The table below gives THD in dBc at 8 uA peak.
 
 | Corner | Code | 1 kHz | 2 kHz | 5 kHz | 10 kHz | 20 kHz | 50 kHz | 100 kHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | -83.3 | -77.6 | -69.7 | -63.7 | -57.7 | -49.7 | -43.7 (miss) |
-| tt | 16 | -83.3 | -77.5 | -69.7 | -63.7 | -57.6 | -49.7 | -43.9 (miss) |
-| tt | 31 | -83.3 | -77.5 | -69.7 | -63.7 | -57.6 | -49.7 | -44.5 (miss) |
-| slow_cold | 0 | -79.2 | -73.3 | -65.4 | -59.4 | -53.3 | -45.4 (miss) | -39.6 (miss) |
-| slow_cold | 16 | -79.1 | -73.3 | -65.4 | -59.3 | -53.3 | -45.4 (miss) | -40.2 (miss) |
-| slow_cold | 31 | -79.1 | -73.3 | -65.3 | -59.3 | -53.3 | -45.4 (miss) | -41.3 (miss) |
-| slow_hot | 0 | -84.5 | -79.1 | -71.3 | -65.3 | -59.3 | -51.3 | -45.6 (miss) |
-| slow_hot | 16 | -84.1 | -78.7 | -70.9 | -64.9 | -58.9 | -50.9 | -46.1 |
-| slow_hot | 31 | -83.8 | -78.2 | -70.4 | -64.4 | -58.4 | -50.6 | -47.4 |
-| fast_hot | 0 | -80.5 | -75.4 | -67.7 | -61.7 | -55.7 | -47.7 | -41.7 (miss) |
-| fast_hot | 16 | -80.4 | -75.2 | -67.6 | -61.6 | -55.6 | -47.6 | -41.6 (miss) |
-| fast_hot | 31 | -80.4 | -75.2 | -67.5 | -61.5 | -55.5 | -47.5 | -41.8 (miss) |
+| tt | 0 | -83.2 | -77.5 | -69.6 | -63.6 | -57.6 | -49.6 | -43.6 (miss) |
+| tt | 16 | -83.2 | -77.5 | -69.6 | -63.6 | -57.6 | -49.6 | -43.8 (miss) |
+| tt | 31 | -83.2 | -77.5 | -69.6 | -63.6 | -57.6 | -49.6 | -44.4 (miss) |
+| slow_cold | 0 | -78.5 | -72.6 | -64.7 | -58.7 | -52.7 | -44.7 (miss) | -38.9 (miss) |
+| slow_cold | 16 | -78.5 | -72.6 | -64.7 | -58.7 | -52.6 | -44.7 (miss) | -39.5 (miss) |
+| slow_cold | 31 | -78.5 | -72.6 | -64.7 | -58.7 | -52.6 | -44.8 (miss) | -40.7 (miss) |
+| slow_hot | 0 | -85.9 | -80.8 | -73.1 | -67.1 | -61.1 | -53.1 | -47.2 |
+| slow_hot | 16 | -85.8 | -80.6 | -72.9 | -67.0 | -60.9 | -53.0 | -47.9 |
+| slow_hot | 31 | -85.6 | -80.4 | -72.7 | -66.8 | -60.7 | -52.9 | -49.2 |
+| fast_hot | 0 | -83.9 | -80.6 | -73.8 | -67.9 | -62.0 | -54.0 | -47.9 |
+| fast_hot | 16 | -83.9 | -80.5 | -73.7 | -67.9 | -61.9 | -53.9 | -47.8 |
+| fast_hot | 31 | -83.9 | -80.5 | -73.7 | -67.8 | -61.9 | -53.8 | -48.0 |
 
 ## 3. Summary
 
-Of 132 points, 132 ran and 13 missed the limit or failed. The worst THD is -39.6 dBc, at slow_cold, code 0, 8 uA and 100 kHz. The records took 30 min on 3 cores.
+Of 132 points, 132 ran and 9 missed the limit or failed. The worst THD is -38.9 dBc, at slow_cold, code 0, 8 uA and 100 kHz. The records took 27 min on 3 cores.
 
 The output spectrum at tt, code 16, 8 uA and 20 kHz is kept in runs/model_thd_spectrum.csv, from build/records/model_thd/tt/code_16_8ua_20khz.
 
@@ -77,16 +77,12 @@ The table below lists every point that missed the limit or failed.
 
 | Corner | Code | Amplitude (uA) | Frequency (kHz) | THD (dBc) | Reason |
 |---|---|---|---|---|---|
-| tt | 0 | 8 | 100 | -43.7 | above -46 dBc |
-| tt | 16 | 8 | 100 | -43.9 | above -46 dBc |
-| tt | 31 | 8 | 100 | -44.5 | above -46 dBc |
-| slow_cold | 0 | 8 | 50 | -45.4 | above -46 dBc |
-| slow_cold | 0 | 8 | 100 | -39.6 | above -46 dBc |
-| slow_cold | 16 | 8 | 50 | -45.4 | above -46 dBc |
-| slow_cold | 16 | 8 | 100 | -40.2 | above -46 dBc |
-| slow_cold | 31 | 8 | 50 | -45.4 | above -46 dBc |
-| slow_cold | 31 | 8 | 100 | -41.3 | above -46 dBc |
-| slow_hot | 0 | 8 | 100 | -45.6 | above -46 dBc |
-| fast_hot | 0 | 8 | 100 | -41.7 | above -46 dBc |
-| fast_hot | 16 | 8 | 100 | -41.6 | above -46 dBc |
-| fast_hot | 31 | 8 | 100 | -41.8 | above -46 dBc |
+| tt | 0 | 8 | 100 | -43.6 | above -46 dBc |
+| tt | 16 | 8 | 100 | -43.8 | above -46 dBc |
+| tt | 31 | 8 | 100 | -44.4 | above -46 dBc |
+| slow_cold | 0 | 8 | 50 | -44.7 | above -46 dBc |
+| slow_cold | 0 | 8 | 100 | -38.9 | above -46 dBc |
+| slow_cold | 16 | 8 | 50 | -44.7 | above -46 dBc |
+| slow_cold | 16 | 8 | 100 | -39.5 | above -46 dBc |
+| slow_cold | 31 | 8 | 50 | -44.8 | above -46 dBc |
+| slow_cold | 31 | 8 | 100 | -40.7 | above -46 dBc |

@@ -15,19 +15,19 @@ The fitted figures at each corner are given in the table below.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| R_X,int (Ohm) | 2123 | 2532 | 2010 | 1594 |
-| Bank bits' sum (Ohm) | 6557 | 7091 | 7686 | 5927 |
-| Y-to-X gain | 0.9626 | 0.9665 | 0.9571 | 0.9426 |
-| Z+ gain | 0.9963 | 0.9961 | 0.9936 | 0.9918 |
-| Z- gain | 0.9957 | 0.9948 | 0.9913 | 0.9906 |
-| X lag (ns) | 5.53 | 6.12 | 5.63 | 5.32 |
-| Z+ lag (ns) | 21.83 | 23.57 | 23.43 | 20.13 |
-| Z- lag (ns) | 37.21 | 40.38 | 40.44 | 34.61 |
-| Cubic at 8 uA (%) | -0.091 | -0.151 | -0.541 | -0.133 |
+| R_X,int (Ohm) | 2229 | 2693 | 2104 | 1632 |
+| Bank bits' sum (Ohm) | 6555 | 7090 | 7684 | 5924 |
+| Y-to-X gain | 0.9640 | 0.9672 | 0.9595 | 0.9542 |
+| Z+ gain | 0.9968 | 0.9965 | 0.9986 | 0.9953 |
+| Z- gain | 0.9963 | 0.9953 | 0.9971 | 0.9943 |
+| X lag (ns) | 6.11 | 6.62 | 6.27 | 5.83 |
+| Z+ lag (ns) | 22.44 | 24.43 | 24.32 | 20.82 |
+| Z- lag (ns) | 38.08 | 41.69 | 41.27 | 35.13 |
+| Cubic at 8 uA (%) | -0.079 | -0.141 | -0.300 | -0.149 |
 | TIA pole (MHz) | 2.212 | 1.799 | 1.762 | 2.695 |
-| TIA pair, natural frequency (MHz) | 3.663 | 3.254 | 3.504 | 4.060 |
+| TIA pair, natural frequency (MHz) | 3.663 | 3.254 | 3.505 | 4.060 |
 | TIA pair, Q | 0.613 | 0.563 | 0.511 | 0.672 |
-| Model against transistors, corner at code 16 (%) | 0.19 | 0.18 | 0.05 | 0.58 |
+| Model against transistors, corner at code 16 (%) | 0.26 | 0.26 | 0.17 | 0.38 |
 
 ## 1. Yield
 
@@ -35,12 +35,12 @@ The table below gives the count of parts at each corner.
 
 | Corner | Parts | Passed | Missed | Rejected | Yield (%) | Worst corner error (%) | Worst Q error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 200 | 0 | 0 | 100.0 | 1.64 | 0.89 |
-| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.35 | 1.34 |
-| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.60 | 1.45 |
-| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.26 | 1.08 |
+| tt | 200 | 200 | 0 | 0 | 100.0 | 1.67 | 0.90 |
+| slow_cold | 200 | 200 | 0 | 0 | 100.0 | 2.21 | 1.40 |
+| slow_hot | 200 | 200 | 0 | 0 | 100.0 | 1.77 | 1.34 |
+| fast_hot | 200 | 200 | 0 | 0 | 100.0 | 2.54 | 1.13 |
 
-The parts took 4.5 min on one core.
+The parts took 3.4 min on one core.
 
 ## 2. Misses and rejections
 
