@@ -308,13 +308,13 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
    * - sf, fs, ff at 1.71 V
      -
      -
-     - 0.87 to 2.49
-     - 4.38 to 9.40
+     - 0.40 to 2.61
+     - 2.42 to 4.33
    * - tt, passives high and low
      -
      -
-     - 0.41 to 0.72
-     - 3.58 to 3.72
+     - 0.43 to 1.15
+     - 2.87 to 3.10
    * - Limit
      -
      -
@@ -322,12 +322,9 @@ signoff/alembic.toml trim`` at each corner, and ``make trim-crossings``).
      - 10
 
 The largest drift is at fs with 1.71 V and no source capacitance, where the
-trimmed corner falls from 390.0 kHz at 27 C to 362.4 kHz at 125 C, 9.4 % from
+trimmed corner falls from 389.6 kHz at 27 C to 382.7 kHz at 125 C, 4.3 % from
 400 kHz. fs is a crossing that the ranges allow, not one of the sign-off
-corners. There vcm sits lowest, and both the mid-rail buffer and the
-conveyors' M4 run short of headroom at 125 C; with the buffer's lift tap a
-quarter unit lower the drift was 10.7 % (runs/trim_fs_crossing.md, four
-recorded attempts). Over 200 virtual
+corners, and vcm sits lowest there. Over 200 virtual
 parts a corner drawn across the passive spread and the source's range, the
 procedure trims every part within 3 % of 400 kHz and of Q = 0.707 (``make
 trim-yield``, on the model's constants at each corner).

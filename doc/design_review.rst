@@ -195,12 +195,12 @@ the other cells' schematics, unless a row says otherwise.
      - Five R_min units in the bank; filter_core adds 851 Ohm for bank 2 and
        about 600 Ohm for bank 1, which keeps Q = 0.707 within bank 1's range
        on the drawn conveyor.
-     - ``make reach`` (runs/bank_reach.md): bank 2 reaches 416.2 kHz at
-       code 0 (ss, passives high, 5 pF) and 370.3 kHz at code 31 (ff,
-       passives low, 5 pF); bank 1's Q runs from 0.694 at code 0 (ss,
-       passives high, 5 pF) to 0.709 at code 31 (ff, passives low, 0 pF),
-       and the best code gives 0.703 to 0.712 at all six points. The
-       margins at Q are thin (1.9 % and 0.2 %).
+     - ``make reach`` (runs/bank_reach.md): bank 2 reaches 413.4 kHz at
+       code 0 (ss, passives high, 5 pF) and 371.4 kHz at code 31 (ff,
+       passives low, 5 pF); bank 1's Q runs from 0.696 at code 0 (ss,
+       passives high, 5 pF) to 0.710 at code 31 (ff, passives low, 0 pF),
+       and the best code gives 0.701 to 0.710 at all six points. The
+       margins at Q are thin (1.6 % and 0.3 %).
    * - 17
      - Dynamic range 56.2 dB at fast_hot and code 0 after two attempts.
      - serious
@@ -237,17 +237,15 @@ the other cells' schematics, unless a row says otherwise.
      - No repair was allowed to move R_X,int's temperature coefficient or the
        bank's poly share unseen.
      - ``make drift`` (runs/drift.md) on the drawn cells, codes held at
-       1.8 V: +0.2 % at -40 C and -3.2 % at 125 C at tt (code 13), -0.8 %
-       and -2.6 % at ss with the passives high (code 0), +0.6 % and -3.7 %
+       1.8 V: -0.2 % at -40 C and -2.2 % at 125 C at tt (code 13), -1.2 %
+       and -1.8 % at ss with the passives high (code 0), +0.3 % and -2.0 %
        at ff with them low (code 31), against +1.4 % and -5.6 %, +0.7 % and
        -5.4 %, +1.5 % and -5.3 % on the first cut. With the 3 % trim error
-       that leaves 3.3 % of the 10 %, although R_X,int's own spread rose
+       that leaves 4.8 % of the 10 %, although R_X,int's own spread rose
        (``rx_drift``, pending). ``trim_drift`` with the procedure's own
-       codes: 3.4 % to 4.7 % over tt, slow_cold and fast_hot and the three
-       supplies. At the crossings the worst is 9.4 % (fs at 1.71 V and
-       125 C, runs/trim_crossings.md, ``make trim-crossings``); it was
-       10.7 % until the mid-rail buffer's lift tap moved a quarter unit up
-       (runs/trim_fs_crossing.md).
+       codes: 2.3 % to 3.2 % over tt, slow_cold and fast_hot and the three
+       supplies. At the crossings the worst is 4.3 % (fs at 1.71 V and
+       125 C, runs/trim_crossings.md, ``make trim-crossings``).
    * - 21
      - The trim's high-frequency correction is a typical constant.
      - serious
@@ -259,8 +257,8 @@ the other cells' schematics, unless a row says otherwise.
        their spread at 27 C moves the typical part's predicted corner by
        -0.17 % at ss to +0.12 % at sf against 0.5 % (``make constants``,
        runs/trim_constants.md). ``trim_error`` is met, and the trim at tt
-       with the passives high and low is among the crossings (0.72 % and
-       0.41 %, runs/trim_crossings.md).
+       with the passives high and low is among the crossings (1.15 % and
+       0.43 %, runs/trim_crossings.md).
    * - 22
      - The node not being timed has no DC path in tsel 3 and 4.
      - serious

@@ -39,11 +39,11 @@ The table gives the channel's figures at the four sign-off corners in three view
 | R_X,int spread from -40 C to 125 C (%) | 17.3 | 17.3 |  | 16.3 | 16.3 |  | 17.7 | 17.7 |  | 25.0 | 25.0 |  | 5 (own row) | `ccii` |
 <!-- end of results table -->
 
-Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.01 % to 1.29 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.38 % to 1.72 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.40 % to 0.97 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies within 0.46 % of the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 396.4 kHz to 403.6 kHz. With those codes held, the corner stays within 3.2 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners with the 8 samples; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 2.49 % and the drift at most 9.4 %, both at fs and 1.71 V, where the trimmed corner falls from 390.0 kHz at 27 C to 362.4 kHz at 125 C. With the mid-rail buffer's lift tap a quarter unit lower that drift was 10.7 %; the four attempts on it are in `runs/trim_fs_crossing.md`. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.18 % (`make constants`, `runs/trim_constants.md`).
+Corners: tt is typical at 1.8 V and 27 C; slow_cold is ss at 1.71 V and -40 C and slow_hot ss at 1.71 V and 125 C, both with resistors and capacitors high; fast_hot is ff at 1.89 V and 125 C with resistors and capacitors low. The untrimmed corner is specified at tt only, because the production trim holds the other corners. The control register's rows (its Icarus testbench, its reset, the slack and routing of its flow, and the register driving the channel through d_cosim) and the Verilog-A model's rows (the corner against the transistors, 0.01 % to 1.29 % over the corners, and the fitted bit-4 weight) are met in the sign-off run. The production trim is met on the extracted channel. The `trim` bench reads each part through its test pins at 27 C and 1.8 V, the procedure picks both codes with 0 pF and with 5 pF of source, and the trimmed corner lands within 0.38 % to 1.72 % of 400 kHz over tt, slow_cold and fast_hot at 1.71 V, 1.8 V and 1.89 V, and within 0.40 % to 0.97 % over 8 mismatch samples at tt (limit 3 %). At 1.8 V the simulated corner lies within 0.46 % of the procedure's own prediction at every corner and sample, and the prediction itself, limited by the step, is 396.4 kHz to 403.6 kHz. With those codes held, the corner stays within 3.2 % of 400 kHz from -40 C to 125 C (limit 10 %). These figures come from `signoff sim signoff/alembic.toml trim` at the three corners with the 8 samples; one trim run, one corner and one supply, took 1 min 30 s on one core alone (`signoff sim signoff/alembic.toml trim --corner tt --at vdd=1.8 --samples 0 -j 1`), most of it the readings' transients. At the crossings that the ranges also allow (`make trim-crossings`, `runs/trim_crossings.md`) the trim error is at most 2.61 % and the drift at most 4.3 %, both at fs and 1.71 V, where the trimmed corner falls from 389.6 kHz at 27 C to 382.7 kHz at 125 C. The procedure's transistor constants come from the extracted conveyors at tt, and their spread over the process corners moves the predicted corner by at most 0.18 % (`make constants`, `runs/trim_constants.md`).
 
 What moved between the views: the extraction adds 170 fF on each conveyor's xi and about 50 fF on y, and the strap between the cells keeps its estimated 15 fF in both. That capacitance adds lag in the sensors' loops, so the Z outputs overshoot more for a step of the X current (3.89 % against 2.69 % at tt, 5.50 % against 4.46 % at slow_cold), the corner at the nominal code moves from 394.3 kHz to 395.8 kHz at tt, the mid-rail buffer, which carries both X returns, loses about 1.5 degrees of margin, and the dynamic range loses 0.02 dB to 0.04 dB. The DC figures (the conveyor's gains, tracking and drift, the offset, the supply spread, the start-up) are the same in both views, since the extraction holds capacitance only. The model's corner at code 13 is within 0.09 % to 0.28 % of the extracted channel's over the corners. Its THD at 8 uA and 20 kHz is given at the worst code. It is 1.0 dB lower than the extracted channel's at tt, 1.5 dB lower at slow_cold, 3.0 dB lower at fast_hot and 5.2 dB lower at slow_hot, so the model gives the X path's bend with its current but not all of the transistors' distortion at the hot corners (section 6.2 of the datasheet).
 
-Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.44 dB, after three recorded attempts, `runs/dynamic_range.md`); the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 3.7 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
+Open rows with their figures: the dynamic range misses 57 dB at fast_hot and code 0 (56.44 dB, after three recorded attempts, `runs/dynamic_range.md`); the buffer's output impedance, the Y-to-X tracking and R_X,int's drift miss the project's own rows. The pending list gives each one's cause and its effect on the rows it feeds. With the codes held, the corner drifts by at most 2.2 % from -40 C to 125 C (`make drift`, `runs/drift.md`), and both banks reach 400 kHz and Q = 0.707 at both passive extremes with 0 pF and 5 pF of source (`make reach`, `runs/bank_reach.md`).
 
 ### Layout
 

@@ -6,6 +6,6 @@ The table below gives the -3 dB corner in kHz and its change.
 
 | Corner | Code | -40 C | 27 C | 125 C | Change at -40 C (%) | Change at 125 C (%) |
 |---|---|---|---|---|---|---|
-| tt | 13 | 397.7 | 397.1 | 384.3 | +0.2 | -3.2 |
-| ss_passives_high | 0 | 428.6 | 432.0 | 420.8 | -0.8 | -2.6 |
-| ff_passives_low | 31 | 375.0 | 372.8 | 358.9 | +0.6 | -3.7 |
+| tt | 13 | 395.0 | 395.8 | 386.9 | -0.2 | -2.2 |
+| ss_passives_high | 0 | 424.1 | 429.2 | 421.6 | -1.2 | -1.8 |
+| ff_passives_low | 31 | 373.8 | 372.8 | 365.3 | +0.3 | -2.0 |
