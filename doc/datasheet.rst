@@ -378,6 +378,12 @@ channel is 1.0 dB lower than the extracted channel at tt, 1.5 dB lower at
 slow_cold, 3.0 dB lower at fast_hot and 5.2 dB lower at slow_hot, at the
 worst of codes 0, 16 and 31 (``make results``).
 
+At the crossings that the ranges allow beyond the sign-off corners (fast and
+hot at 1.71 V, fast transistors with the passives high, slow ones with them
+low) the extracted channel's THD at 8 uA and 20 kHz is at most -50.5 dBc over
+codes 0, 16 and 31, at ff, 1.71 V and 125 C with the passives high (``make
+crossings``).
+
 .. image:: thd_spectrum.png
 
 .. image:: thd_amplitude.png

@@ -162,7 +162,8 @@ in the pending list of the sign-off configuration.
 
 The first cut of the whole channel was read against its netlists and
 waveforms, and a second reader read the specification, the limits, the plan
-and the netlists by hand estimate. Cases 15 to 25 came from those readings.
+and the netlists by hand estimate. Cases 15 to 25 came from those readings,
+and case 26 from the crossings run.
 The figures below come from ``signoff run signoff/alembic.toml`` and the
 ``make`` targets named beside them, on the extracted ccii and trim_bank and
 the other cells' schematics, unless a row says otherwise.
@@ -308,3 +309,9 @@ the other cells' schematics, unless a row says otherwise.
        nothing else running, on the final lift tap of the mid-rail buffer;
        earlier runs took 20 min to 33 min, the longest with other
        simulations on the machine.
+   * - 26
+     - ff, 125 C, passives high: M4 leaves saturation at the X swing's foot,
+       THD -43.3 dBc at code 31.
+     - serious
+     - Longer bottom sensor follower; Y branch at 0.925 of a half unit.
+     - ``make crossings``: -50.5 dBc at worst.

@@ -35,15 +35,16 @@ and its fix. Open entries say so.
    M4 at L = 2, a flat share of the Y current, then a class-AB balance feed
    with a lower bottom sensor) brought it to 2.10 % at worst, at a cost of
    0.94 dB of dynamic range and a channel corner out of its row, and were
-   not kept (runs/ccii_attempts.md). It is 5.5 % at tt and 11.0 % at
-   fast_hot (``make results``, with the lift tap of 3.7).
+   not kept (runs/ccii_attempts.md). It is 5.2 % at tt and 6.8 % at
+   fast_hot (``make results``, with the bottom sensor of 1.13).
 
 1.5 R_X,int drift (open)
    R_X,int moves 11 % to 18 % from -40 C to 125 C against 5 % (``ccii``
    bench). The translinear loop's quiescent current rises faster than the
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
-   It is 16.5 % at tt and 23.8 % at fast_hot. A flat, vdd-referenced share
+   It is 17.3 % at tt and 25.0 % at fast_hot (``make results``, after
+   1.13). A flat, vdd-referenced share
    of the Y current on top of M2 and M4 at L = 2 met the row at every corner
    (3.34 % at worst) but cost 0.45 dB of dynamic range, which is already
    short, so it was not kept (runs/ccii_attempts.md).
@@ -61,9 +62,10 @@ and its fix. Open entries say so.
 1.7 Y window too narrow at slow_cold
    With 10 uA in M1 and M2 the Y window at slow_cold was about 0.21 V wide
    against the 0.25 V that code 31 swings, and THD at slow_cold and code 31
-   was -41 dBc. The Y branch now runs 2.5 uA through the same fingers, and
-   M3 and M4 have four times the fingers, so the X branch keeps 10 uA and
-   R_X,int stays near 2 kOhm while V_GS1 + V_SG2 drops by about 80 mV.
+   was -41 dBc. The Y branch then ran 2.5 uA through the same fingers (2.3
+   uA since 1.13), and M3 and M4 have four times the fingers, so the X
+   branch keeps four times the Y current and R_X,int stays near 2 kOhm
+   while V_GS1 + V_SG2 drops by about 80 mV.
 
 1.8 vcm above the window's centre
    With the lower V_GS the THD at slow_cold and code 31 was still -43 dBc.
@@ -107,6 +109,31 @@ and its fix. Open entries say so.
    reached 0.719 at ss with 5 pF, and bank 1's resistor is now about
    600 Ohm. ``make reach`` records both
    banks' reach in runs/bank_reach.md.
+
+1.13 M4 out of saturation on fast transistors with the passives high
+   At ff and 125 C with the resistors and capacitors high, code 31 swung
+   conveyor 2's xi from 0.558 V to 0.793 V at 1.71 V while the bottom
+   sensor held bottom_in near 0.48 V, so M4 kept 75 mV of V_SD at the foot
+   of the swing. THD was -43.3 dBc at 1.71 V and -45.8 dBc at 1.89 V
+   against -46 dBc. The sign-off corner fast_hot pairs ff with the
+   passives low, which gives the smallest swing, and the crossings took ff
+   hot only with them low. A lower bottom_in raises M4's current through
+   its DIBL, so R_X,int at fast_hot, 5 Ohm above its 1600 Ohm floor, fell
+   by about 0.7 Ohm per mV. The sensor's gate on gate_n, so that bottom_in
+   followed xi, held M4's V_SD but took the bottom mirror out of saturation
+   instead (-38.6 dBc). The sensor's follower is now W = 2, L = 3, at three
+   times the lift diode's density, which lowers bottom_in by 20 mV at
+   slow_cold and 56 mV to 65 mV when hot. The Y branch's source and sink at
+   0.925 of a half unit take R_X,int back to 1645.1 Ohm at fast_hot and
+   2676.9 Ohm at slow_cold (``signoff run signoff/ccii.toml``). L = 4 gave
+   about 4 dB more THD margin but cost 0.07 dB more dynamic range. THD at
+   the crossings is now -50.5 dBc at worst, at ff, 1.71 V, 125 C with the
+   passives high and code 31, and -52.4 dBc at 1.89 V (``make
+   crossings``). The dynamic range at fast_hot and code 0 is 56.44 dB
+   against 56.46 dB before (``make results``). At fs, 1.71 V and 125 C,
+   which the crossings do not take, THD at code 31 rose from -36.8 dBc to
+   -41.3 dBc (exploration runs of the thd deck on the schematic conveyor)
+   and still misses -46 dBc; that skew is open.
 
 2. Output op-amp
 ================
@@ -192,9 +219,11 @@ and its fix. Open entries say so.
    8.3 %, but the higher vcm at fast_hot gave M4 enough V_SD that the
    conveyor's R_X,int fell to 1593.4 Ohm against the 1600 Ohm of its own
    row, which the clean-clone CI caught. The tap now sits six and a quarter
-   units above vss: R_X,int is 1605.1 Ohm at fast_hot and the drift at the
+   units above vss: R_X,int is 1605.1 Ohm at fast_hot (1645.1 Ohm after
+   1.13) and the drift at the
    fs crossing 9.4 % (``make trim-crossings``; the attempts are recorded
-   with the fs crossing's runs in runs/).
+   with the fs crossing's runs in runs/). With the bottom sensor of 1.13 it
+   is 4.3 %.
 
 3.8 vrefo's load missing from the pin table
    The follower, with the isolation resistor of 3.5, is stable only with a
@@ -241,6 +270,16 @@ and its fix. Open entries say so.
    on the schematic and 1.6 mV at slow_hot on the drawn conveyor, and
    13.3 mV at worst over the 8 samples on the drawn conveyor (``signoff sim
    signoff/alembic.toml power --corner tt --samples 8``).
+
+4.5 Rows missed at the added crossings (open)
+   The crossings of 1.13 also ran the other shortest benches. The
+   transimpedance is 61.5 kOhm at ff, 1.71 V, 125 C with the passives high
+   and 61.0 kOhm at 1.89 V, against 60 kOhm: Rf is res_high_po, high and
+   hot, and the conveyor before 1.13 gave the same (61.4 kOhm). The bias
+   cell's worst unit copy is 1.54 % off at ss, 1.71 V, -40 C with the
+   passives low, against 1 %. The dynamic range at ff, 1.71 V, 125 C with
+   the passives low is 56.45 dB, the noise of 4.3. All three are listed
+   (``make crossings``, runs/crossings.md).
 
 5. Layout
 =========
