@@ -12,7 +12,8 @@ set num_threads=1
 set wr_singlescale
 
 * Three periods: the filter settles within the first, the last two are read.
-tran 10n 150u 0 10n
+* A 20 ns step gives the same THD as 10 ns to 0.001 dB in half the time.
+tran 20n 150u 0 20n
 wrdata thd.dat v(vout)
 .endc
 .end

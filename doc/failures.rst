@@ -44,10 +44,10 @@ and its fix. Open entries say so.
    PTAT bias (8.8 uA, 11.9 uA and 16.7 uA at -40 C, 27 C and 125 C in the
    first cut). The fall partly offsets the rise of res_high_po in the path.
    It is 17.3 % at tt and 25.0 % at fast_hot (``make results``, after
-   1.13). A flat, vdd-referenced share
-   of the Y current on top of M2 and M4 at L = 2 met the row at every corner
-   (3.34 % at worst) but cost 0.45 dB of dynamic range, which is already
-   short, so it was not kept (runs/ccii_attempts.md).
+   1.13). A flat, vdd-referenced share of the Y current on top of M2 and M4
+   at L = 2 met the row at every corner (3.34 % at worst) but cost 0.45 dB
+   of dynamic range, which is already short, so it was not kept
+   (runs/ccii_attempts.md).
 
 1.6 Noise of the first conveyor
    The first whole channel gave 46.4 dB of dynamic range at tt against 57 dB.
@@ -220,10 +220,9 @@ and its fix. Open entries say so.
    conveyor's R_X,int fell to 1593.4 Ohm against the 1600 Ohm of its own
    row, which the clean-clone CI caught. The tap now sits six and a quarter
    units above vss: R_X,int is 1605.1 Ohm at fast_hot (1645.1 Ohm after
-   1.13) and the drift at the
-   fs crossing 9.4 % (``make trim-crossings``; the attempts are recorded
-   with the fs crossing's runs in runs/). With the bottom sensor of 1.13 it
-   is 4.3 %.
+   1.13) and the drift at the fs crossing 9.4 % (``make trim-crossings``;
+   the attempts are recorded with the fs crossing's runs in runs/). With
+   the bottom sensor of 1.13 it is 4.3 %.
 
 3.8 vrefo's load missing from the pin table
    The follower, with the isolation resistor of 3.5, is stable only with a
