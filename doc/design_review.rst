@@ -305,10 +305,10 @@ the other cells' schematics, unless a row says otherwise.
        took 1 min 30 s on one core (67 s of readings, 18 s of corners) on
        the extracted channel at tt. The whole CI, with both drawn cells'
        sign-offs, the register's flow, the model's fit, the trim bench and
-       the four faults, took 26 min 0 s on a clean clone with 8 cores and
-       nothing else running, with the thd bench at a 20 ns step (30 min at
-       10 ns); earlier runs took 20 min to 33 min, the longest with other
-       simulations on the machine.
+       the four faults, took 26 min 0 s and 29 min 53 s on two clean clones
+       of the same sources with 8 cores and nothing else running, with the
+       thd bench at a 20 ns step (30 min at 10 ns); earlier runs took 20 min
+       to 33 min, the longest with other simulations on the machine.
    * - 26
      - ff, 125 C, passives high: M4 leaves saturation at the X swing's foot,
        THD -43.3 dBc at code 31.

@@ -65,7 +65,7 @@ The project needs the sign-off command `signoff`, installed on the build machine
 | `make channel` | the whole channel at tt: -3 dB corner and transimpedance at the nominal code |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
 | `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
-| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (26 min 0 s on a clean clone with 8 cores and nothing else running, with the thd bench at a 20 ns step; earlier runs took 20 min to 33 min, the longest with other simulations on the machine) |
+| `make test` | what CI runs: the Python tests, the layouts, the model and the register for d_cosim, then `signoff run` on every configuration in `signoff/` (26 min 0 s and 29 min 53 s on two clean clones of the same sources with 8 cores and nothing else running, with the thd bench at a 20 ns step; earlier runs took 20 min to 33 min, the longest with other simulations on the machine) |
 | `make crossings` | outside CI: the shortest benches at the corners that the ranges allow beyond the sign-off corners, recorded in `runs/crossings.md` |
 | `make reach` | outside CI: both banks' reach at 27 C with 0 pF and 5 pF of source at both passive extremes, recorded in `runs/bank_reach.md` |
 | `make drift` | outside CI: the corner's drift from -40 C to 125 C with the codes held, recorded in `runs/drift.md` |
